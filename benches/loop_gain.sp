@@ -1,0 +1,76 @@
+* didcot_rail loop gain by double injection at the sense and pass probes
+.include spice/didcot_rail.spice
+.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 pass_v=0 pass_i=0
+
+vvin VIN 0 {vdd}
+
+* reference and control levels
+vref_source REF_SOURCE 0 0.5
+rref REF_SOURCE VREF 100k
+cref VREF 0 10p
+ven EN_SOURCE 0 {vdd}
+ren EN_SOURCE EN 1k
+vrange RANGE_SOURCE 0 {range_pin*vdd}
+rrange RANGE_SOURCE RANGE 1k
+
+xdut VIN 0 VOUT PASS_OUT PASS_OUT SENSE VREF EN RANGE didcot_rail_split
+bload VOUT 0 i={iload}*tanh(v(VOUT)/0.1)
+cload VOUT 0 {cload}
+
+* probes, each a series voltage source and a current source on its load side
+vprobe_sense SENSE VOUT dc 0 ac {sense_v}
+iprobe_sense 0 SENSE dc 0 ac {sense_i}
+vprobe_pass VOUT PASS_OUT dc 0 ac {pass_v}
+iprobe_pass 0 VOUT dc 0 ac {pass_i}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+op
+let vout_dc = v(VOUT)
+let supply = -i(vvin)
+if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
+
+  * sense probe
+  ac dec 20 10 1g
+  set sense_voltage_run = $curplot
+  alterparam sense_v=0
+  alterparam sense_i=1
+  reset
+  ac dec 20 10 1g
+  let v1 = {$sense_voltage_run}.v(SENSE)
+  let i1 = {$sense_voltage_run}.i(vprobe_sense)
+  let v2 = v(SENSE)
+  let i2 = i(vprobe_sense)
+  let sense_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  set sense_plot = $curplot
+
+  * pass probe
+  alterparam sense_i=0
+  alterparam pass_v=1
+  reset
+  ac dec 20 10 1g
+  set pass_voltage_run = $curplot
+  alterparam pass_v=0
+  alterparam pass_i=1
+  reset
+  ac dec 20 10 1g
+  let v1 = {$pass_voltage_run}.v(VOUT)
+  let i1 = {$pass_voltage_run}.i(vprobe_pass)
+  let v2 = v(VOUT)
+  let i2 = i(vprobe_pass)
+  let pass_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+
+  * the margins are taken by the post script from this file
+  let sense_re = real({$sense_plot}.sense_loop)
+  let sense_im = imag({$sense_plot}.sense_loop)
+  let pass_re = real(pass_loop)
+  let pass_im = imag(pass_loop)
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=7
+  wrdata loop_gain.txt sense_re sense_im pass_re pass_im
+end
+.endc

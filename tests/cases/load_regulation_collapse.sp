@@ -1,0 +1,11 @@
+* load regulation deck on an output that collapses at full load
+* bench: benches/load_regulation.sp
+* absent: load_regulation_mv_per_ma
+* absent: load_regulation_worst_mv_per_ma
+.param vdd=1.2 range_pin=1 cload=0
+vvin VIN 0 dc {vdd}
+rq VIN 0 10k
+vload LOAD 0 dc 0
+bload VOUT 0 i=v(LOAD)*tanh(v(VOUT)/0.1)
+vsource SOURCE 0 0.9
+rout SOURCE VOUT 5

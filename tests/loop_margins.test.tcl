@@ -1,0 +1,199 @@
+source [file join [file dirname [file normalize [info script]]] .. scripts loop_margins.tcl]
+
+# rows of T0 / ((1 + jf/p1)(1 + jf/p2)...) from 10 Hz to 1 GHz, 20 points a decade, the same on both probes
+proc pole_rows {gain poles} {
+    set rows {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set frequency [expr {10 * pow(10, $k / 20.0)}]
+        set magnitude $gain
+        set phase 0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1, $frequency / $pole)}]
+            set phase [expr {$phase - atan($frequency / $pole)}]
+        }
+        set re [expr {$magnitude * cos($phase)}]
+        set im [expr {$magnitude * sin($phase)}]
+        lappend rows [list $frequency $re $im $re $im]
+    }
+    return $rows
+}
+
+# rows from points given as frequency, gain in dB and phase in degrees
+proc point_rows {sense_points {pass_points {}}} {
+    if {![llength $pass_points]} {
+        set pass_points $sense_points
+    }
+    set rows {}
+    foreach {frequency sense_db sense_deg} $sense_points {pass_frequency pass_db pass_deg} $pass_points {
+        set row [list $frequency]
+        foreach db [list $sense_db $pass_db] deg [list $sense_deg $pass_deg] {
+            set magnitude [expr {pow(10, $db / 20.0)}]
+            set radians [expr {$deg * acos(-1) / 180}]
+            lappend row [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc near {name got expected tolerance} {
+    if {abs($got - $expected) > $tolerance} {
+        error "$name = $got, expected $expected within $tolerance"
+    }
+}
+
+proc scratch_file {name text} {
+    set folder [file join build tests loop_margins]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc run_script {path} {
+    set status [catch {exec tclsh scripts/loop_margins.tcl $path 2>@1} output]
+    return [list $status $output]
+}
+
+set tests {
+    loop_margins_single_pole {
+        set result [loop_margins [pole_rows 1000 1e3]]
+        near phase_margin_deg [dict get $result phase_margin_deg] 90.06 0.1
+        near unity_gain_hz [dict get $result unity_gain_hz] 1e6 1e4
+        if {[dict exists $result gain_margin_db]} {
+            error "a single pole gave a gain margin"
+        }
+    }
+    loop_margins_two_poles {
+        set result [loop_margins [pole_rows 1000 {1e3 1e6}]]
+        near phase_margin_deg [dict get $result phase_margin_deg] 51.90 0.2
+        near unity_gain_hz [dict get $result unity_gain_hz] 786151 8000
+        near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 51.90 0.2
+    }
+    loop_margins_three_poles {
+        set result [loop_margins [pole_rows 4 {1e5 1e5 1e5}]]
+        near phase_margin_deg [dict get $result phase_margin_deg] 27.14 0.5
+        near gain_margin_db [dict get $result gain_margin_db] 6.02 0.15
+        near unity_gain_hz [dict get $result unity_gain_hz] 123282 1500
+    }
+    loop_margins_conditionally_unstable {
+        set rows [point_rows {
+            1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -200   1e7 10 -120   1e8 -10 -120   1e9 -20 -120
+        }]
+        set result [loop_margins $rows]
+        near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
+        if {[dict get $result gain_margin_db] >= 0} {
+            error "gain_margin_db = [dict get $result gain_margin_db], expected a negative margin"
+        }
+    }
+    loop_margins_worse_crossing_last {
+        set rows [point_rows {
+            1e3 20 -100   1e4 -10 -100   1e5 10 -150   1e6 -20 -150   1e7 -30 -150
+        }]
+        set result [loop_margins $rows]
+        near phase_margin_deg [dict get $result phase_margin_deg] 30 0.01
+        near unity_gain_hz [dict get $result unity_gain_hz] [expr {1e3 * pow(10, 20 / 30.0)}] 1
+    }
+    loop_margins_worse_crossing_first {
+        set rows [point_rows {
+            1e3 20 -150   1e4 -10 -150   1e5 10 -100   1e6 -20 -100   1e7 -30 -100
+        }]
+        near phase_margin_deg [dict get [loop_margins $rows] phase_margin_deg] 30 0.01
+    }
+    loop_margins_worse_probe_sense {
+        set rows [point_rows {1e3 20 -140  1e4 -20 -140} {1e3 20 -110  1e4 -20 -110}]
+        set result [loop_margins $rows]
+        near phase_margin_deg [dict get $result phase_margin_deg] 40 0.01
+        near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 70 0.01
+    }
+    loop_margins_worse_probe_pass {
+        set rows [point_rows {1e3 20 -110  1e4 -20 -110} {1e3 20 -140  1e4 -20 -140}]
+        set result [loop_margins $rows]
+        near phase_margin_deg [dict get $result phase_margin_deg] 40 0.01
+        near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 70 0.01
+    }
+    loop_margins_gain_margin_worst_probe {
+        set rows [point_rows {1e3 20 -90  1e4 -10 -170  1e5 -20 -190} {1e3 20 -90  1e4 -10 -170  1e5 -12 -190}]
+        set result [loop_margins $rows]
+        set sense [dict get $result sense_gain_margin_db]
+        set pass [dict get $result pass_gain_margin_db]
+        if {!($pass < $sense)} {
+            error "pass_gain_margin_db = $pass is not below sense_gain_margin_db = $sense"
+        }
+        near gain_margin_db [dict get $result gain_margin_db] $pass 1e-9
+    }
+    loop_margins_no_crossing {
+        if {![catch {loop_margins [pole_rows 0.5 1e3]}]} {
+            error "a loop gain below 0 dB gave margins"
+        }
+        lassign [run_script [scratch_file flat.txt "10 0.5 0 0.5 0\n100 0.5 0 0.5 0\n"]] status output
+        if {!$status || [string match *=* $output]} {
+            error "the script printed '$output' with status $status"
+        }
+    }
+    loop_margins_garbled_file {
+        set path [scratch_file garbled.txt "frequency sense_re sense_im pass_re pass_im\n10 100 -1 100 -1\n100 10 nan\n"]
+        if {![catch {read_loop_data $path}]} {
+            error "a garbled file was read"
+        }
+        lassign [run_script $path] status output
+        if {!$status || [string match *=* $output]} {
+            error "the script printed '$output' with status $status"
+        }
+    }
+    loop_margins_empty_file {
+        set path [scratch_file empty.txt ""]
+        if {![catch {read_loop_data $path}]} {
+            error "an empty file was read"
+        }
+        lassign [run_script $path] status output
+        if {!$status || [string match *=* $output]} {
+            error "the script printed '$output' with status $status"
+        }
+    }
+    loop_margins_deck_on_stand_in {
+        # the loop_gain_two_pole case has already written this file
+        set path [file join build tests loop_gain_two_pole loop_gain.txt]
+        if {![file exists $path]} {
+            error "$path is missing, the loop_gain_two_pole case did not write it"
+        }
+        set result [loop_margins [read_loop_data $path]]
+        foreach probe {sense pass} {
+            near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] 66.26 0.2
+            near ${probe}_unity_gain_hz [dict get $result ${probe}_unity_gain_hz] 906066 9000
+        }
+        if {[dict exists $result gain_margin_db]} {
+            error "two poles gave a gain margin"
+        }
+    }
+    loop_margins_deck_dead {
+        set folder [file join build tests loop_gain_dead]
+        if {![file isdirectory $folder]} {
+            error "$folder is missing, the loop_gain_dead case did not run"
+        }
+        lassign [run_script $folder] status output
+        if {!$status || [string match *=* $output]} {
+            error "the script printed '$output' with status $status"
+        }
+    }
+}
+
+lappend tests loop_margins_pass_dip_returns {
+    set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
+        1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -200   1e7 10 -120   1e8 -10 -120   1e9 -20 -120
+    }]
+    set result [loop_margins $rows]
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 60 0.01
+    near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 70 0.01
+}
+lappend tests loop_margins_pass_falls_through {
+    set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
+        1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -220   1e7 10 -240   1e8 -10 -240   1e9 -20 -240
+    }]
+    set result [loop_margins $rows]
+    if {[dict get $result phase_margin_deg] >= 0} {
+        error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
+    }
+}

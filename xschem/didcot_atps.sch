@@ -1,0 +1,126 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=IN}
+C {opin.sym} -300 -80 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -300 -40 0 0 {name=p5 lab=IBIAS}
+C {ipin.sym} -300 0 0 0 {name=p6 lab=EN}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=RANGE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBIAS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IBIAS}
+C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VIN}
+C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VIN}
+C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=IBIAS}
+T {1 uA diode} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MENABLE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -200 0 0 {name=l5 lab=ON}
+C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
+C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
+C {lab_pin.sym} 220 -170 0 1 {name=l8 lab=IBIAS}
+T {only pulls a gate} 240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTHRESHOLD l=2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
+C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
+C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
+C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=COMPARE}
+T {I0 = 1.05 uA, master on near 0.5 mA} 440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=l13 lab=IBIAS}
+C {lab_pin.sym} 620 -230 0 1 {name=l14 lab=VIN}
+C {lab_pin.sym} 620 -200 0 1 {name=l15 lab=VIN}
+C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=OUT}
+T {0.25 uA outruns leakage, master off} 640 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MDIODE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l17 lab=OUT}
+C {lab_pin.sym} 820 -230 0 1 {name=l18 lab=VIN}
+C {lab_pin.sym} 820 -200 0 1 {name=l19 lab=VIN}
+C {lab_pin.sym} 820 -170 0 1 {name=l20 lab=OUT}
+T {master mirrors it 800 times} 840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -200 0 0 {name=l21 lab=ON}
+C {lab_pin.sym} 1020 -230 0 1 {name=l22 lab=VIN}
+C {lab_pin.sym} 1020 -200 0 1 {name=l23 lab=VIN}
+C {lab_pin.sym} 1020 -170 0 1 {name=l24 lab=OUT}
+T {master off at RANGE or EN low} 1040 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSWITCH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l25 lab=ON}
+C {lab_pin.sym} 20 170 0 1 {name=l26 lab=SOURCE}
+C {lab_pin.sym} 20 200 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 230 0 1 {name=l28 lab=VSS}
+T {wide, a few mV at 1 uA} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MINPUT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 200 0 0 {name=l29 lab=IN}
+C {lab_pin.sym} 220 170 0 1 {name=l30 lab=COMPARE}
+C {lab_pin.sym} 220 200 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 220 230 0 1 {name=l32 lab=SOURCE}
+T {unit of the amplifier mirror} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MDOWNDIODE l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l33 lab=COMPARE}
+C {lab_pin.sym} 420 170 0 1 {name=l34 lab=COMPARE}
+C {lab_pin.sym} 420 200 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 230 0 1 {name=l36 lab=VSS}
+T {takes I0 less the input} 440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MDOWN1 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l37 lab=COMPARE}
+C {lab_pin.sym} 620 170 0 1 {name=l38 lab=OUT}
+C {lab_pin.sym} 620 200 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 620 230 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDOWN2 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l41 lab=COMPARE}
+C {lab_pin.sym} 820 170 0 1 {name=l42 lab=OUT}
+C {lab_pin.sym} 820 200 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 820 230 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MDOWN3 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 200 0 0 {name=l45 lab=COMPARE}
+C {lab_pin.sym} 1020 170 0 1 {name=l46 lab=OUT}
+C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1020 230 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MDOWN4 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l49 lab=COMPARE}
+C {lab_pin.sym} 1220 170 0 1 {name=l50 lab=OUT}
+C {lab_pin.sym} 1220 200 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1220 230 0 1 {name=l52 lab=VSS}
+T {pull-down, 30 times in four, up to 32 uA} 600 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCLAMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 200 0 0 {name=l53 lab=OFF}
+C {lab_pin.sym} 1420 170 0 1 {name=l54 lab=COMPARE}
+C {lab_pin.sym} 1420 200 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1420 230 0 1 {name=l56 lab=VSS}
+T {pull-down off while disabled} 1440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MNANDP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -600 0 0 {name=l57 lab=EN}
+C {lab_pin.sym} 20 -630 0 1 {name=l58 lab=VIN}
+C {lab_pin.sym} 20 -600 0 1 {name=l59 lab=VIN}
+C {lab_pin.sym} 20 -570 0 1 {name=l60 lab=OFF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MNANDP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -600 0 0 {name=l61 lab=RANGE}
+C {lab_pin.sym} 220 -630 0 1 {name=l62 lab=VIN}
+C {lab_pin.sym} 220 -600 0 1 {name=l63 lab=VIN}
+C {lab_pin.sym} 220 -570 0 1 {name=l64 lab=OFF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MNANDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -600 0 0 {name=l65 lab=EN}
+C {lab_pin.sym} 420 -630 0 1 {name=l66 lab=OFF}
+C {lab_pin.sym} 420 -600 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 420 -570 0 1 {name=l68 lab=STACK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=MNANDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -600 0 0 {name=l69 lab=RANGE}
+C {lab_pin.sym} 620 -630 0 1 {name=l70 lab=STACK}
+C {lab_pin.sym} 620 -600 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 620 -570 0 1 {name=l72 lab=VSS}
+T {OFF = not (EN and RANGE), static levels} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MINVP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -600 0 0 {name=l73 lab=OFF}
+C {lab_pin.sym} 820 -630 0 1 {name=l74 lab=VIN}
+C {lab_pin.sym} 820 -600 0 1 {name=l75 lab=VIN}
+C {lab_pin.sym} 820 -570 0 1 {name=l76 lab=ON}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MINVN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -600 0 0 {name=l77 lab=OFF}
+C {lab_pin.sym} 1020 -630 0 1 {name=l78 lab=ON}
+C {lab_pin.sym} 1020 -600 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1020 -570 0 1 {name=l80 lab=VSS}
+T {inverter, ON} 800 -520 0 0 0.2 0.2 {}

@@ -1,0 +1,103 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -330 0 1 {name=p5 lab=VIN}
+C {lab_pin.sym} 220 -300 0 0 {name=p6 lab=IBIAS}
+C {lab_pin.sym} 260 -270 0 1 {name=p7 lab=IBIAS}
+C {lab_pin.sym} 260 -300 0 1 {name=p8 lab=VIN}
+T {1 uA diode, same unit as tail} 200 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -300 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -330 0 1 {name=p9 lab=VIN}
+C {lab_pin.sym} 460 -300 0 0 {name=p10 lab=IBIAS}
+C {lab_pin.sym} 500 -270 0 1 {name=p11 lab=TAIL}
+C {lab_pin.sym} 500 -300 0 1 {name=p12 lab=VIN}
+T {tail unit, five give 5 uA} 440 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -330 0 1 {name=p13 lab=VIN}
+C {lab_pin.sym} 700 -300 0 0 {name=p14 lab=IBIAS}
+C {lab_pin.sym} 740 -270 0 1 {name=p15 lab=TAIL}
+C {lab_pin.sym} 740 -300 0 1 {name=p16 lab=VIN}
+T {tail unit, five give 5 uA} 680 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -330 0 1 {name=p17 lab=VIN}
+C {lab_pin.sym} 940 -300 0 0 {name=p18 lab=IBIAS}
+C {lab_pin.sym} 980 -270 0 1 {name=p19 lab=TAIL}
+C {lab_pin.sym} 980 -300 0 1 {name=p20 lab=VIN}
+T {tail unit, five give 5 uA} 920 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=p21 lab=VIN}
+C {lab_pin.sym} 1180 -300 0 0 {name=p22 lab=IBIAS}
+C {lab_pin.sym} 1220 -270 0 1 {name=p23 lab=TAIL}
+C {lab_pin.sym} 1220 -300 0 1 {name=p24 lab=VIN}
+T {tail unit, five give 5 uA} 1160 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -330 0 1 {name=p25 lab=VIN}
+C {lab_pin.sym} 1420 -300 0 0 {name=p26 lab=IBIAS}
+C {lab_pin.sym} 1460 -270 0 1 {name=p27 lab=TAIL}
+C {lab_pin.sym} 1460 -300 0 1 {name=p28 lab=VIN}
+T {tail unit, five give 5 uA} 1400 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=p1 lab=VIN}
+C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=EN}
+C {lab_pin.sym} 20 -270 0 1 {name=p3 lab=IBIAS}
+C {lab_pin.sym} 20 -300 0 1 {name=p4 lab=VIN}
+T {short switch, only pulls a gate} -40 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -300 0 0 {name=M14 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -330 0 1 {name=p29 lab=VIN}
+C {lab_pin.sym} 1660 -300 0 0 {name=p30 lab=EN}
+C {lab_pin.sym} 1700 -270 0 1 {name=p31 lab=OUT}
+C {lab_pin.sym} 1700 -300 0 1 {name=p32 lab=VIN}
+T {10 um long, about 1 uA} 1640 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=M8 l=1u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=p33 lab=TAIL}
+C {lab_pin.sym} 460 0 0 0 {name=p34 lab=INP}
+C {lab_pin.sym} 500 30 0 1 {name=p35 lab=INP_DRAIN}
+C {lab_pin.sym} 500 0 0 1 {name=p36 lab=TAIL}
+T {wide for weak inversion, 220 um2 for flicker} 440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M9 l=1u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=p37 lab=TAIL}
+C {lab_pin.sym} 940 0 0 0 {name=p38 lab=INN}
+C {lab_pin.sym} 980 30 0 1 {name=p39 lab=OUT}
+C {lab_pin.sym} 980 0 0 1 {name=p40 lab=TAIL}
+T {wide for weak inversion, 220 um2 for flicker} 920 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 150 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 120 0 1 {name=p64 lab=INP_DRAIN}
+C {lab_pin.sym} 700 150 0 0 {name=p65 lab=EN}
+C {lab_pin.sym} 740 180 0 1 {name=p66 lab=MIRROR}
+C {lab_pin.sym} 740 150 0 1 {name=p67 lab=VSS}
+T {few mV drop, low leakage off} 680 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 300 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 270 0 1 {name=p41 lab=MIRROR}
+C {lab_pin.sym} 220 300 0 0 {name=p42 lab=MIRROR}
+C {lab_pin.sym} 260 330 0 1 {name=p43 lab=VSS}
+C {lab_pin.sym} 260 300 0 1 {name=p44 lab=VSS}
+T {unit shared with next stage inputs} 200 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 300 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 270 0 1 {name=p45 lab=MIRROR}
+C {lab_pin.sym} 460 300 0 0 {name=p46 lab=MIRROR}
+C {lab_pin.sym} 500 330 0 1 {name=p47 lab=VSS}
+C {lab_pin.sym} 500 300 0 1 {name=p48 lab=VSS}
+T {unit shared with next stage inputs} 440 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 270 0 1 {name=p49 lab=OUT}
+C {lab_pin.sym} 940 300 0 0 {name=p50 lab=MIRROR}
+C {lab_pin.sym} 980 330 0 1 {name=p51 lab=VSS}
+C {lab_pin.sym} 980 300 0 1 {name=p52 lab=VSS}
+T {unit shared with next stage inputs} 920 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=p53 lab=OUT}
+C {lab_pin.sym} 1180 300 0 0 {name=p54 lab=MIRROR}
+C {lab_pin.sym} 1220 330 0 1 {name=p55 lab=VSS}
+C {lab_pin.sym} 1220 300 0 1 {name=p56 lab=VSS}
+T {unit shared with next stage inputs} 1160 360 0 0 0.2 0.2 {}
+C {iopin.sym} 1960 -300 0 0 {name=p57 lab=VIN}
+C {iopin.sym} 1960 -260 0 0 {name=p58 lab=VSS}
+C {ipin.sym} 1960 -220 0 0 {name=p59 lab=INP}
+C {ipin.sym} 1960 -180 0 0 {name=p60 lab=INN}
+C {opin.sym} 1960 -140 0 0 {name=p61 lab=OUT}
+C {ipin.sym} 1960 -100 0 0 {name=p62 lab=IBIAS}
+C {ipin.sym} 1960 -60 0 0 {name=p63 lab=EN}
