@@ -96,8 +96,20 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
         }
     }
 
+    # a gain still above 1 at the top of the sweep is judged by its phase there, since the
+    # models say nothing beyond 1 GHz; a loop that never reaches a gain of 1 has no margin
+    set last [expr {[llength $frequencies] - 1}]
+    set re [lindex $reals $last]
+    set im [lindex $imaginaries $last]
+    if {$re * $re + $im * $im >= 1} {
+        set margin [expr {180 + [wrapped_phase $re $im]}]
+        if {$margin > 180} {
+            set margin [expr {$margin - 360}]
+        }
+        lappend phase_margins $margin
+    }
     if {[llength $phase_margins] == 0} {
-        error "the loop gain never crosses 0 dB"
+        error "the loop gain never reaches 0 dB"
     }
     set phase_margin [tcl::mathfunc::min {*}$phase_margins]
     if {$encirclements != 0} {

@@ -197,3 +197,9 @@ lappend tests loop_margins_pass_falls_through {
         error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
     }
 }
+lappend tests loop_margins_open_at_top {
+    set rows [point_rows {1e3 40 -90  1e6 20 -100  1e9 -20 -110} {1e3 40 -90  1e6 10 -60  1e9 5 -20}]
+    set result [loop_margins $rows]
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 160 0.01
+    near phase_margin_deg [dict get $result phase_margin_deg] 70 0.01
+}
