@@ -116,7 +116,10 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
         set phase_margin [expr {-abs($phase_margin)}]
         set gain_margins [concat $gain_margins $conditional_margins]
     }
-    set result [dict create phase_margin_deg $phase_margin unity_gain_hz $unity_gain_hz]
+    set result [dict create phase_margin_deg $phase_margin]
+    if {$unity_gain_hz ne ""} {
+        dict set result unity_gain_hz $unity_gain_hz
+    }
     if {[llength $gain_margins]} {
         dict set result gain_margin_db [tcl::mathfunc::min {*}$gain_margins]
     }
@@ -151,7 +154,9 @@ proc loop_margins {rows} {
     if {[llength $gain_margins]} {
         dict set result gain_margin_db [tcl::mathfunc::min {*}$gain_margins]
     }
-    dict set result unity_gain_hz [dict get $margins(sense) unity_gain_hz]
+    if {[dict exists $margins(sense) unity_gain_hz]} {
+        dict set result unity_gain_hz [dict get $margins(sense) unity_gain_hz]
+    }
     foreach probe {sense pass} {
         dict for {name value} $margins($probe) {
             dict set result ${probe}_$name $value

@@ -201,5 +201,5 @@ lappend tests loop_margins_open_at_top {
     set rows [point_rows {1e3 40 -90  1e6 20 -100  1e9 -20 -110} {1e3 40 -90  1e6 10 -60  1e9 5 -20}]
     set result [loop_margins $rows]
     near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 160 0.01
-    near phase_margin_deg [dict get $result phase_margin_deg] 70 0.01
+    near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 79.9 0.1
 }

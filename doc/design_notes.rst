@@ -1,0 +1,143 @@
+Design notes
+============
+
+Each note gives a failure met during design, its cause and the fix or the
+state it was left in. Figures name the run that made them. Every figure here
+comes from the schematic netlists in ngspice 45 with the PDK's models.
+
+Kit model checks
+----------------
+
+rppd thermal noise
+   A lone rppd unit (w=1u l=68u, 17.54 kOhm at 27 C) in ``.noise`` gives an
+   output noise density whose square equals 4kTR to within 1 part in 10^6 at
+   27 C and at 85 C. With 5.7 uA of DC current through the unit the model
+   also adds flicker noise, 0.5 % above thermal at 10 kHz. The divider's noise
+   figure is therefore trusted.
+
+MOS junction areas
+   One sg13_lv_pmos (w=48u l=0.13u ng=16) with ``as`` and ``ad`` left at 0
+   gets as = 10.02 um2, ad = 9.12 um2, ps = 60.68 um and pd = 54.08 um from
+   the kit's subcircuit, read back as instance parameters. Its drain
+   capacitance (device off, drain at 0.9 V, 1 MHz) is 25.98 fF, the same as
+   with the areas given explicitly, and 18.67 fF with them forced to zero.
+
+Error amplifier
+---------------
+
+EN low left OUT at 0.74 V
+   With the tail off, the weak pull-up current on OUT flowed back through the
+   output-side input device into the tail, then through the diode-side input
+   device into the mirror, which turned the output mirror on. An NMOS switch
+   gated by EN was added in series with the diode-side input device's drain,
+   so OUT and the tail both rise to VIN (7 nA at tt, 87 nA at ff, 85 C).
+
+Input gm of 49 uS
+   A W/L of 50 kept the input pair in moderate inversion at 2.5 uA. The pair
+   is drawn w=220u l=1u, which gives 77 uS at tt, 65 uS at ff, 85 C and 220
+   um2 of gate area.
+
+Bias
+----
+
+Leakage and mismatch of weak-inversion units
+   2u/4u units drew 82 nA with EN low at ff, 85 C and matched to about 4 %.
+   1u/16u units in strong inversion with K = 4 and a 288 um rppd draw 27 nA
+   and match to 0.6 % (40 mismatch samples at tt).
+
+Start-up leg too strong
+   With the start-up pull-up gated from the enable alone, its node sat 20 mV
+   from turning the kick device on at ff, -20 C, and the leg drew up to
+   0.8 uA. The pull-up is now throttled from the NMOS bias line and the leg
+   draws about 10 nA once running.
+
+Dead bias reported as started
+   A bias that never starts stays within 5 % of its own zero final value, so
+   the block bench's start-up time came out small. The bench now reports no
+   start-up when any output is under 0.1 uA. An operating point cannot show
+   a missing start-up, because Newton finds the live state even without the
+   kick device, so only the transient is trusted for start-up.
+
+Pass cell
+---------
+
+FB capacitor undersized
+   Sizing the capacitor across the upper four divider units from the input
+   device's gate capacitance and the wiring alone left a 2.8 % dip near
+   30 MHz, because the rppd units carry capacitance of their own. It is drawn
+   1.83 pF. cap_cmim moves by 10 % at the wcs and bcs corners while the MOS
+   gate capacitance does not, so the FB/SENSE ratio is flat to 0.05 % at tt
+   and to 4 to 7 % at the process corners.
+
+Push-pull stage and ATPS
+------------------------
+
+Late handover with a replica pull-up
+   The first ATPS pulled GATE_MASTER up with a replica of its input current
+   limited to I0, so the pull-down only won once the input current fell to
+   half of I0. The master took over between 2 and 5 mA, and the output
+   current of a few microamps left a gate pole near 1 MHz. GATE_MASTER is now
+   the diode of a mirror whose output is the master, so the master carries
+   about 800 times the ATPS pull-down current and the gate sits at a low
+   impedance at every load above handover.
+
+Master leakage lifts VOUT
+   With the diode load alone, the pull-down devices' leakage held the master
+   gate 0.25 V below VIN at no load, the master supplied more than the
+   divider draws, and VOUT rose to 0.915 V at tt. A keep current into
+   GATE_MASTER was added. At 0.25 uA it still lost to the pull-down leakage at
+   ff, 85 C, where VOUT floated to 1.258 V in the first sign-off run. It is
+   drawn for 1 uA, after which an operating point at ff, 85 C, 1.32 V, no load
+   regulates at 0.9025 V.
+
+Handover threshold
+   I0 is the ATPS reference against which one input unit's current is
+   compared. The handover load moves by a factor of ten for 25 % in I0 (2.6u
+   put the master on at 0.05 mA, 2.0u at about 0.9 mA on the draft levels), so
+   I0 is drawn 2.1u against the 2u bias diode, 1.05 times the bias current.
+
+Stability
+---------
+
+Miller loop oscillates with no load capacitance
+   A second loop-gain probe between the pass drains and the node that joins
+   Cm, SENSE and the load shows the loop through Cm, the push-pull stage and
+   the slave. With the draft push-pull stage it crossed 0 dB at 50 to 300 MHz
+   with between -39 and +55 degrees of margin, while the SENSE probe read
+   more than 80 degrees. A transient at 0.5 mA with no load capacitance
+   oscillated between 0.84 and 0.97 V. The inner loop's crossover is the
+   push-pull gain times the pass gm over the rail capacitance, which reaches
+   hundreds of MHz with CL 0, far above the gate pole. Tried on the draft:
+   a resistor in series with Cm (worse at every load), a small capacitor
+   across the slave (fixes 0.5 to 20 mA but costs the SENSE margin at no load
+   with 100 pF, down to -54 degrees with 1 pF), shorter and stronger
+   push-pull outputs (no gain at no load), and a 2 pF capacitor from VOUT to
+   GATE_MASTER (helps every load above handover). The last is kept. The loop
+   is still unstable at no load with CL 0 (a transient oscillates between
+   0.79 and 1.04 V at tt), so phase_margin_full and phase_margin_economy stay
+   open.
+
+Conditional stability on the pass probe
+   The pass probe also opens the outer loop, so its phase falls below -180
+   degrees at high gain between the dominant pole and the Miller integrator,
+   then rises again before crossover. At no load with 100 pF this dip crosses
+   -180 degrees at 160 kHz with 44 dB of gain, while a transient settles
+   cleanly. The margin script counts such a dip that returns as no
+   encirclement of -1 on the pass probe, and keeps the stricter rule (any
+   -180 degree crossing with a gain of 1 or more is a failure) on the SENSE
+   probe.
+
+Gain above 1 at 1 GHz
+   With CL 0 and loads of 1.5 mA and more, the capacitor from VOUT to
+   GATE_MASTER and the master form a local loop whose gain on the pass probe
+   stays near +5 dB with almost no phase shift up to 1 GHz, so the probe
+   never crosses 0 dB. The margin is then taken from the phase at the top of
+   the sweep, and a probe that never reaches a gain of 1 is an error.
+
+Testbenches
+-----------
+
+Measure windows past an aborted run
+   ngspice returns 0 rather than a failure for a max, min or avg measure whose
+   window lies past the end of an aborted transient. Every transient deck
+   checks that the run reached its last window before printing.
