@@ -86,15 +86,21 @@ Master leakage lifts VOUT
    gate 0.25 V below VIN at no load, the master supplied more than the
    divider draws, and VOUT rose to 0.915 V at tt. A keep current into
    GATE_MASTER was added. At 0.25 uA it still lost to the pull-down leakage at
-   ff, 85 C, where VOUT floated to 1.258 V in the first sign-off run. It is
-   drawn for 1 uA, after which an operating point at ff, 85 C, 1.32 V, no load
-   regulates at 0.9025 V.
+   ff, 85 C, where VOUT floated to 1.258 V in the first sign-off run, and at
+   1 uA the loop at ff, 85 C, no load, was left with the master's leakage as
+   its only control and showed -22 degrees at SENSE with 100 pF. The keep
+   current is drawn for 4 uA at tt. The input unit cannot pull the compare
+   node below about 0.1 V at ff, 85 C, so the pull-down mirror still leaks and
+   the master still carries about 5 uA there (operating point, ff, 85 C,
+   1.32 V, no load: VOUT 0.9008 V).
 
 Handover threshold
    I0 is the ATPS reference against which one input unit's current is
-   compared. The handover load moves by a factor of ten for 25 % in I0 (2.6u
-   put the master on at 0.05 mA, 2.0u at about 0.9 mA on the draft levels), so
-   I0 is drawn 2.1u against the 2u bias diode, 1.05 times the bias current.
+   compared, less the keep current over the pull-down ratio of 30. The
+   handover load moves by a factor of ten for 25 % in I0, so I0 is drawn
+   2.25u against the 2u bias diode (1.12 times the bias current), which puts
+   10 % of the load on the master at about 0.45 mA at tt, 27 C (operating
+   points of the whole regulator).
 
 Stability
 ---------
@@ -117,15 +123,14 @@ Miller loop oscillates with no load capacitance
    0.79 and 1.04 V at tt), so phase_margin_full and phase_margin_economy stay
    open.
 
-Conditional stability on the pass probe
-   The pass probe also opens the outer loop, so its phase falls below -180
-   degrees at high gain between the dominant pole and the Miller integrator,
-   then rises again before crossover. At no load with 100 pF this dip crosses
-   -180 degrees at 160 kHz with 44 dB of gain, while a transient settles
-   cleanly. The margin script counts such a dip that returns as no
-   encirclement of -1 on the pass probe, and keeps the stricter rule (any
-   -180 degree crossing with a gain of 1 or more is a failure) on the SENSE
-   probe.
+Pass probe crosses -180 degrees at high gain
+   The pass probe also opens the outer loop, and its open loop need not be
+   stable. At no load with 100 pF its phase passes -180 degrees at 89 kHz to
+   160 kHz with 45 to 57 dB of gain (RANGE 1 falling, RANGE 0 rising through
+   a resonance near 20 kHz), while transients at both points settle cleanly.
+   The margin script therefore judges the pass probe by its 0 dB crossings
+   alone and keeps the stricter rule (any -180 degree crossing with a gain of
+   1 or more fails) on the SENSE probe.
 
 Gain above 1 at 1 GHz
    With CL 0 and loads of 1.5 mA and more, the capacitor from VOUT to

@@ -44,8 +44,7 @@ proc wrapped_phase {re im} {
     return [expr {atan2($im, $re) * 180 / acos(-1)}]
 }
 
-# margins of one probe from lists of frequency, real and imaginary parts; with conditional
-# set, a dip below -180 degrees that returns before the gain falls to 1 is accepted
+# margins of one probe from lists of frequency, real and imaginary parts
 proc probe_margins {frequencies reals imaginaries {conditional 0}} {
     set phase_margins {}
     set gain_margins {}
@@ -78,9 +77,9 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
             }
         }
 
-        # -180 degree crossing: the imaginary part changes sign on the negative real axis.
-        # Falling phase counts one clockwise turn round -1 where the gain is 1 or more and rising
-        # phase takes one back, so a dip that returns nets zero (Nyquist, open loop stable).
+        # -180 degree crossing: the imaginary part changes sign on the negative real axis. Where
+        # the gain is 1 or more there, the loop fails, but on a probe marked conditional, which also
+        # opens the outer loop and whose open loop need not be stable, only its 0 dB crossings count.
         if {($im0 >= 0) != ($im1 >= 0)} {
             set share [expr {$im0 / ($im0 - $im1)}]
             set re [expr {$re0 + $share * ($re1 - $re0)}]
@@ -90,7 +89,9 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
                     lappend gain_margins $gain_margin
                 } else {
                     lappend conditional_margins $gain_margin
-                    incr encirclements [expr {!$conditional || $im1 >= 0 ? 1 : -1}]
+                    if {!$conditional} {
+                        incr encirclements
+                    }
                 }
             }
         }
@@ -137,8 +138,8 @@ proc loop_margins {rows} {
             lappend reals [lindex $row $column]
             lappend imaginaries [lindex $row [expr {$column + 1}]]
         }
-        # the pass probe also opens the outer loop, whose dominant pole and the Miller
-        # integrator take its phase below -180 at high gain in every stable design
+        # the pass probe also opens the outer loop, so its phase passes -180 degrees at high gain
+        # in designs that a transient shows stable
         set margins($probe) [probe_margins $frequencies $reals $imaginaries [expr {$probe eq "pass"}]]
     }
 

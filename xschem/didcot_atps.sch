@@ -23,18 +23,18 @@ C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -170 0 1 {name=l8 lab=IBIAS}
 T {only pulls a gate} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTHRESHOLD l=2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTHRESHOLD l=2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=COMPARE}
-T {I0 = 1.05 uA, master on near 0.5 mA} 440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0 = 1.12 uA, 0.13 uA of it offsets the keep current} 440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 620 -230 0 1 {name=l14 lab=VIN}
 C {lab_pin.sym} 620 -200 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=OUT}
-T {1 uA outruns pull-down leakage at ff, 85 C} 640 -150 0 0 0.2 0.2 {}
+T {4 uA outruns pull-down leakage at ff, 85 C} 640 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MDIODE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l17 lab=OUT}
 C {lab_pin.sym} 820 -230 0 1 {name=l18 lab=VIN}
