@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test signoff unit pending clean
+.PHONY: all netlist sim test signoff unit pending stability-corners clean
 
 all: netlist
 
@@ -25,6 +25,17 @@ test: netlist
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory unit
+
+# phase margin through the handover at the slow and fast corners, both temperatures
+stability-corners: netlist
+	for corner in slow fast; do \
+	    for temp in -20 85; do \
+	        for load in 0.25e-3 1e-3 1.5e-3 2e-3 5e-3 10e-3; do \
+	            signoff sim signoff/didcot_rail.toml loop_gain --corner $$corner --at temp=$$temp --at range_pin=1 \
+	                --at iload=$$load --at cload=0,30e-12,100e-12 --out build/stability/$$corner/$$temp/$$load || exit 1; \
+	        done; \
+	    done; \
+	done
 
 clean:
 	rm -rf build spec

@@ -146,3 +146,45 @@ Measure windows past an aborted run
    ngspice returns 0 rather than a failure for a max, min or avg measure whose
    window lies past the end of an aborted transient. Every transient deck
    checks that the run reached its last window before printing.
+
+Review runs
+-----------
+
+These runs were made once on the schematic netlists of this release. The
+sign-off figures come from ``signoff run signoff/didcot_rail.toml`` and the
+rest from single ngspice runs of the named bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Conditions
+     - Result
+   * - R1, EA_OUT window
+     - output_voltage, ss, -20 C, 1.15 V, RANGE 1
+     - 0 mA: VOUT 0.9000 V, EA_OUT 0.410 V, tail 0.855 V, margin 0.344 V.
+       20 mA: VOUT 0.8984 V, EA_OUT 0.318 V, margin 0.436 V.
+   * - R1, EA_OUT window
+     - output_voltage, ff, 85 C, 1.32 V, RANGE 1
+     - 0 mA: VOUT 0.9007 V, EA_OUT 0.423 V, tail 0.692 V, margin 0.169 V.
+       20 mA: VOUT 0.8990 V, EA_OUT 0.335 V, margin 0.257 V.
+   * - R3, gate poles at full load
+     - loop_gain, ff, 85 C, 20 mA
+     - CL 0: 88.2 degrees (SENSE), pass probe 162.9 degrees at the top of
+       the sweep. CL 100 pF: 73.8 degrees (pass probe, 57.7 MHz), 25.1 dB.
+   * - R8, PSR against bandwidth
+     - psr at 10 mA and loop_gain at 20 mA, ss, 1.15 V, 100 pF
+     - -20 C: -38.4 dB, unity gain 0.86 MHz. 85 C: -37.7 dB, unity gain
+       1.01 MHz. loop_gain has no 10 mA point in CI.
+   * - R9, FB capacitor
+     - loop_gain, ff, 85 C, 1.32 V, no load, 100 pF
+     - With it: 21.2 degrees at SENSE. Without it: 7.7 degrees. Both miss
+       the row, which stays open.
+   * - R10, sign-off cost
+     - whole ``signoff run`` under ``taskset -c 0,1``
+     - 3 min 56 s of wall time and 7.6 CPU-minutes, on the commit before the
+       ATPS keep current was raised to 4 uA.
+   * - R11, divider noise
+     - noise, ss, 1 mA, 100 pF, RANGE 1
+     - -20 C: 66.3 uVrms in all, divider 35.6 uVrms. 85 C: 77.5 uVrms,
+       divider 43.1 uVrms.
