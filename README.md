@@ -66,7 +66,7 @@ Every figure below comes from the schematic netlists simulated by `signoff run s
 
 The loop-gain bench reads the loop at two places: at SENSE, as planned, and between the pass drains and the node that joins Cm, SENSE and the load, where the Miller loop through the push-pull stage and the slave is seen as well. The phase-margin rows take the worse of the two. At SENSE alone every phase-margin point of the two locked rows reads at least 51 degrees at the typical corner, but with no rail capacitance the Miller loop is unstable at light load, which a transient confirms, so those rows are open. The design notes give the history.
 
-The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, and dead or garbled inputs) and the loop-margin script. The whole `signoff run` took 3 min 56 s under `taskset -c 0,1` on a commit one step before this release.
+The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, and dead or garbled inputs) and the loop-margin script. The whole `signoff run` took 3 min 56 s under `taskset -c 0,1` on an earlier commit of this release, before the ATPS keep current was raised to 4 uA.
 
 ## Layout of the repository
 
