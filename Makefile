@@ -21,21 +21,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlist
+test:
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory unit
 
 # phase margin through the handover at the slow and fast corners, both temperatures
 stability-corners: netlist
-	for corner in slow fast; do \
-	    for temp in -20 85; do \
-	        for load in 0.25e-3 1e-3 1.5e-3 2e-3 5e-3 10e-3; do \
-	            signoff sim signoff/didcot_rail.toml loop_gain --corner $$corner --at temp=$$temp --at range_pin=1 \
-	                --at iload=$$load --at cload=0,30e-12,100e-12 --out build/stability/$$corner/$$temp/$$load || exit 1; \
-	        done; \
-	    done; \
-	done
+	signoff sim signoff/didcot_rail.toml loop_gain --corner slow,fast --at temp=-20,85 --at range_pin=1 \
+	    --at iload=0.25e-3,1e-3,1.5e-3,2e-3,5e-3,10e-3 --at cload=0,30e-12,100e-12 --out build/stability
 
 clean:
 	rm -rf build spec

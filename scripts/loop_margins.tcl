@@ -44,13 +44,22 @@ proc wrapped_phase {re im} {
     return [expr {atan2($im, $re) * 180 / acos(-1)}]
 }
 
+# 180 degrees plus the phase, kept within -180 to 180
+proc phase_margin_of {re im} {
+    set margin [expr {180 + [wrapped_phase $re $im]}]
+    if {$margin > 180} {
+        set margin [expr {$margin - 360}]
+    }
+    return $margin
+}
+
 # margins of one probe from lists of frequency, real and imaginary parts
 proc probe_margins {frequencies reals imaginaries {conditional 0}} {
     set phase_margins {}
     set gain_margins {}
     set conditional_margins {}
     set unity_gain_hz ""
-    set encirclements 0
+    set unstable 0
 
     for {set k 1} {$k < [llength $frequencies]} {incr k} {
         set f0 [lindex $frequencies [expr {$k - 1}]]
@@ -67,11 +76,7 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
             set share [expr {$db0 / ($db0 - $db1)}]
             set re [expr {$re0 + $share * ($re1 - $re0)}]
             set im [expr {$im0 + $share * ($im1 - $im0)}]
-            set margin [expr {180 + [wrapped_phase $re $im]}]
-            if {$margin > 180} {
-                set margin [expr {$margin - 360}]
-            }
-            lappend phase_margins $margin
+            lappend phase_margins [phase_margin_of $re $im]
             if {$unity_gain_hz eq ""} {
                 set unity_gain_hz [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
             }
@@ -90,7 +95,7 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
                 } else {
                     lappend conditional_margins $gain_margin
                     if {!$conditional} {
-                        incr encirclements
+                        set unstable 1
                     }
                 }
             }
@@ -103,17 +108,13 @@ proc probe_margins {frequencies reals imaginaries {conditional 0}} {
     set re [lindex $reals $last]
     set im [lindex $imaginaries $last]
     if {$re * $re + $im * $im >= 1} {
-        set margin [expr {180 + [wrapped_phase $re $im]}]
-        if {$margin > 180} {
-            set margin [expr {$margin - 360}]
-        }
-        lappend phase_margins $margin
+        lappend phase_margins [phase_margin_of $re $im]
     }
     if {[llength $phase_margins] == 0} {
         error "the loop gain never reaches 0 dB"
     }
     set phase_margin [tcl::mathfunc::min {*}$phase_margins]
-    if {$encirclements != 0} {
+    if {$unstable} {
         set phase_margin [expr {-abs($phase_margin)}]
         set gain_margins [concat $gain_margins $conditional_margins]
     }
