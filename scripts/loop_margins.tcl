@@ -44,81 +44,87 @@ proc wrapped_phase {re im} {
     return [expr {atan2($im, $re) * 180 / acos(-1)}]
 }
 
-# 180 degrees plus the phase, kept within -180 to 180
-proc phase_margin_of {re im} {
-    set margin [expr {180 + [wrapped_phase $re $im]}]
-    if {$margin > 180} {
-        set margin [expr {$margin - 360}]
+# phase in degrees, continuous from the lowest frequency
+proc unwrapped_phases {reals imaginaries} {
+    set phases {}
+    foreach re $reals im $imaginaries {
+        set phase [wrapped_phase $re $im]
+        if {[llength $phases]} {
+            set previous [lindex $phases end]
+            set step [expr {$phase - $previous}]
+            set phase [expr {$previous + $step - 360 * round($step / 360)}]
+        }
+        lappend phases $phase
     }
-    return $margin
+    return $phases
+}
+
+# k for a phase between -180 + 360k and 180 + 360k
+proc half_turn {phase} {
+    return [expr {entier(floor(($phase + 180) / 360.0))}]
 }
 
 # margins of one probe from lists of frequency, real and imaginary parts
-proc probe_margins {frequencies reals imaginaries {conditional 0}} {
+proc probe_margins {frequencies reals imaginaries} {
+    set phases [unwrapped_phases $reals $imaginaries]
+    set levels {}
+    foreach re $reals im $imaginaries {
+        lappend levels [expr {10 * log10($re * $re + $im * $im)}]
+    }
+
     set phase_margins {}
     set gain_margins {}
-    set conditional_margins {}
     set unity_gain_hz ""
-    set unstable 0
+    set crossings 0
 
     for {set k 1} {$k < [llength $frequencies]} {incr k} {
         set f0 [lindex $frequencies [expr {$k - 1}]]
         set f1 [lindex $frequencies $k]
-        set re0 [lindex $reals [expr {$k - 1}]]
-        set re1 [lindex $reals $k]
-        set im0 [lindex $imaginaries [expr {$k - 1}]]
-        set im1 [lindex $imaginaries $k]
-        set db0 [expr {10 * log10($re0 * $re0 + $im0 * $im0)}]
-        set db1 [expr {10 * log10($re1 * $re1 + $im1 * $im1)}]
+        set db0 [lindex $levels [expr {$k - 1}]]
+        set db1 [lindex $levels $k]
+        set phase0 [lindex $phases [expr {$k - 1}]]
+        set phase1 [lindex $phases $k]
 
-        # 0 dB crossing, either direction
+        # 0 dB crossings, either direction
         if {($db0 > 0) != ($db1 > 0)} {
             set share [expr {$db0 / ($db0 - $db1)}]
-            set re [expr {$re0 + $share * ($re1 - $re0)}]
-            set im [expr {$im0 + $share * ($im1 - $im0)}]
-            lappend phase_margins [phase_margin_of $re $im]
+            lappend phase_margins [expr {180 + $phase0 + $share * ($phase1 - $phase0)}]
             if {$unity_gain_hz eq ""} {
                 set unity_gain_hz [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
             }
         }
 
-        # -180 degree crossing: the imaginary part changes sign on the negative real axis. Where
-        # the gain is 1 or more there, the loop fails, but on a probe marked conditional, which also
-        # opens the outer loop and whose open loop need not be stable, only its 0 dB crossings count.
-        if {($im0 >= 0) != ($im1 >= 0)} {
-            set share [expr {$im0 / ($im0 - $im1)}]
-            set re [expr {$re0 + $share * ($re1 - $re0)}]
-            if {$re < 0} {
-                set gain_margin [expr {-20 * log10(-$re)}]
-                if {$gain_margin > 0} {
-                    lappend gain_margins $gain_margin
-                } else {
-                    lappend conditional_margins $gain_margin
-                    if {!$conditional} {
-                        set unstable 1
-                    }
-                }
+        # negative real axis crossings
+        set turn0 [half_turn $phase0]
+        set turn1 [half_turn $phase1]
+        set direction [expr {$turn1 < $turn0 ? 1 : -1}]
+        set first [expr {min($turn0, $turn1) + 1}]
+        set last [expr {max($turn0, $turn1)}]
+        for {set turn $first} {$turn <= $last} {incr turn} {
+            set share [expr {($phase0 - (360 * $turn - 180)) / ($phase0 - $phase1)}]
+            set db [expr {$db0 + $share * ($db1 - $db0)}]
+            if {$db >= 0} {
+                incr crossings $direction
+            } else {
+                lappend gain_margins [expr {-$db}]
             }
         }
     }
 
-    # a gain still above 1 at the top of the sweep is judged by its phase there, since the
-    # models say nothing beyond 1 GHz; a loop that never reaches a gain of 1 has no margin
-    set last [expr {[llength $frequencies] - 1}]
-    set re [lindex $reals $last]
-    set im [lindex $imaginaries $last]
-    if {$re * $re + $im * $im >= 1} {
-        lappend phase_margins [phase_margin_of $re $im]
-    }
-    if {[llength $phase_margins] == 0} {
+    set result [dict create crossings $crossings]
+    if {[lindex $levels end] >= 0} {
+        # no phase margin while the gain is still 1 or more at the top of the sweep, because the
+        # crossing that decides it lies beyond the range of the models
+        dict set result open_top_db [lindex $levels end]
+    } elseif {[llength $phase_margins] == 0} {
         error "the loop gain never reaches 0 dB"
+    } else {
+        set phase_margin [tcl::mathfunc::min {*}$phase_margins]
+        if {$crossings != 0} {
+            set phase_margin [expr {-abs($phase_margin)}]
+        }
+        dict set result phase_margin_deg $phase_margin
     }
-    set phase_margin [tcl::mathfunc::min {*}$phase_margins]
-    if {$unstable} {
-        set phase_margin [expr {-abs($phase_margin)}]
-        set gain_margins [concat $gain_margins $conditional_margins]
-    }
-    set result [dict create phase_margin_deg $phase_margin]
     if {$unity_gain_hz ne ""} {
         dict set result unity_gain_hz $unity_gain_hz
     }
@@ -139,14 +145,16 @@ proc loop_margins {rows} {
             lappend reals [lindex $row $column]
             lappend imaginaries [lindex $row [expr {$column + 1}]]
         }
-        # the pass probe also opens the outer loop, so its phase passes -180 degrees at high gain
-        # in designs that a transient shows stable
-        set margins($probe) [probe_margins $frequencies $reals $imaginaries [expr {$probe eq "pass"}]]
+        set margins($probe) [probe_margins $frequencies $reals $imaginaries]
     }
+    set top_hz [lindex $rows end 0]
 
+    # combined figures
     set result [dict create]
-    dict set result phase_margin_deg [expr {min([dict get $margins(sense) phase_margin_deg],
-                                               [dict get $margins(pass) phase_margin_deg])}]
+    if {[dict exists $margins(sense) phase_margin_deg] && [dict exists $margins(pass) phase_margin_deg]} {
+        dict set result phase_margin_deg [expr {min([dict get $margins(sense) phase_margin_deg],
+                                                   [dict get $margins(pass) phase_margin_deg])}]
+    }
     set gain_margins {}
     foreach probe {sense pass} {
         if {[dict exists $margins($probe) gain_margin_db]} {
@@ -159,10 +167,21 @@ proc loop_margins {rows} {
     if {[dict exists $margins(sense) unity_gain_hz]} {
         dict set result unity_gain_hz [dict get $margins(sense) unity_gain_hz]
     }
+
+    # per-probe figures
+    set notes {}
     foreach probe {sense pass} {
         dict for {name value} $margins($probe) {
-            dict set result ${probe}_$name $value
+            if {$name eq "open_top_db"} {
+                lappend notes [format "the %s loop gain is still %.1f dB at %.4g Hz, the top of the sweep,\
+                    so neither the %s probe nor the loop has a phase margin" $probe $value $top_hz $probe]
+            } else {
+                dict set result ${probe}_$name $value
+            }
         }
+    }
+    if {[llength $notes]} {
+        dict set result notes $notes
     }
     return $result
 }
@@ -170,7 +189,11 @@ proc loop_margins {rows} {
 proc format_margins {result} {
     set lines {}
     dict for {name value} $result {
-        if {[string match *_hz $name]} {
+        if {$name eq "notes"} {
+            lappend lines {*}$value
+        } elseif {[string match *_crossings $name]} {
+            lappend lines [format "%s = %d" $name $value]
+        } elseif {[string match *_hz $name]} {
             lappend lines [format "%s = %.5g" $name $value]
         } else {
             lappend lines [format "%s = %.3f" $name $value]

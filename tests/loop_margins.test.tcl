@@ -36,6 +36,23 @@ proc point_rows {sense_points {pass_points {}}} {
     return $rows
 }
 
+# sense columns from one set of rows and pass columns from another
+proc mixed_rows {sense_rows pass_rows} {
+    set rows {}
+    foreach sense $sense_rows pass $pass_rows {
+        lappend rows [list [lindex $sense 0] {*}[lrange $sense 1 2] {*}[lrange $pass 3 4]]
+    }
+    return $rows
+}
+
+proc rows_text {rows} {
+    set text "frequency sense_re sense_im pass_re pass_im\n"
+    foreach row $rows {
+        append text [join $row " "] \n
+    }
+    return $text
+}
+
 proc near {name got expected tolerance} {
     if {abs($got - $expected) > $tolerance} {
         error "$name = $got, expected $expected within $tolerance"
@@ -50,6 +67,14 @@ proc scratch_file {name text} {
     puts -nonewline $handle $text
     close $handle
     return $path
+}
+
+proc absent {result args} {
+    foreach name $args {
+        if {[dict exists $result $name]} {
+            error "$name = [dict get $result $name] was given, and no figure was expected"
+        }
+    }
 }
 
 proc run_script {path} {
@@ -78,15 +103,15 @@ set tests {
         near gain_margin_db [dict get $result gain_margin_db] 6.02 0.15
         near unity_gain_hz [dict get $result unity_gain_hz] 123282 1500
     }
-    loop_margins_conditionally_unstable {
+    loop_margins_conditionally_stable {
         set rows [point_rows {
             1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -200   1e7 10 -120   1e8 -10 -120   1e9 -20 -120
         }]
         set result [loop_margins $rows]
-        near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
-        if {[dict get $result gain_margin_db] >= 0} {
-            error "gain_margin_db = [dict get $result gain_margin_db], expected a negative margin"
-        }
+        near phase_margin_deg [dict get $result phase_margin_deg] 60 0.01
+        near sense_crossings [dict get $result sense_crossings] 0 0
+        near pass_crossings [dict get $result pass_crossings] 0 0
+        absent $result gain_margin_db
     }
     loop_margins_worse_crossing_last {
         set rows [point_rows {
@@ -115,14 +140,14 @@ set tests {
         near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 70 0.01
     }
     loop_margins_gain_margin_worst_probe {
-        set rows [point_rows {1e3 20 -90  1e4 -10 -170  1e5 -20 -190} {1e3 20 -90  1e4 -10 -170  1e5 -12 -190}]
-        set result [loop_margins $rows]
-        set sense [dict get $result sense_gain_margin_db]
-        set pass [dict get $result pass_gain_margin_db]
-        if {!($pass < $sense)} {
-            error "pass_gain_margin_db = $pass is not below sense_gain_margin_db = $sense"
-        }
-        near gain_margin_db [dict get $result gain_margin_db] $pass 1e-9
+        set wide {1e3 20 -90  1e4 -10 -170  1e5 -20 -190}
+        set narrow {1e3 20 -90  1e4 -10 -170  1e5 -12 -190}
+        set result [loop_margins [point_rows $wide $narrow]]
+        near sense_gain_margin_db [dict get $result sense_gain_margin_db] 15 0.01
+        near pass_gain_margin_db [dict get $result pass_gain_margin_db] 11 0.01
+        near gain_margin_db [dict get $result gain_margin_db] 11 0.01
+        set result [loop_margins [point_rows $narrow $wide]]
+        near gain_margin_db [dict get $result gain_margin_db] 11 0.01
     }
     loop_margins_no_crossing {
         if {![catch {loop_margins [pole_rows 0.5 1e3]}]} {
@@ -147,6 +172,16 @@ set tests {
         set path [scratch_file empty.txt ""]
         if {![catch {read_loop_data $path}]} {
             error "an empty file was read"
+        }
+        lassign [run_script $path] status output
+        if {!$status || [string match *=* $output]} {
+            error "the script printed '$output' with status $status"
+        }
+    }
+    loop_margins_falling_frequencies {
+        set path [scratch_file falling.txt "10 100 -1 100 -1\n100 10 -10 10 -10\n50 1 -1 1 -1\n"]
+        if {![catch {read_loop_data $path}]} {
+            error "a file with falling frequencies was read"
         }
         lassign [run_script $path] status output
         if {!$status || [string match *=* $output]} {
@@ -178,6 +213,18 @@ set tests {
             error "the script printed '$output' with status $status"
         }
     }
+    loop_margins_deck_five_poles {
+        set path [file join build tests loop_gain_five_pole loop_gain.txt]
+        if {![file exists $path]} {
+            error "$path is missing, the loop_gain_five_pole case did not write it"
+        }
+        set result [loop_margins [read_loop_data $path]]
+        foreach probe {sense pass} {
+            near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] -197.1 0.5
+            near ${probe}_crossings [dict get $result ${probe}_crossings] 1 0
+        }
+        near phase_margin_deg [dict get $result phase_margin_deg] -197.1 0.5
+    }
 }
 
 lappend tests loop_margins_pass_dip_returns {
@@ -187,19 +234,82 @@ lappend tests loop_margins_pass_dip_returns {
     set result [loop_margins $rows]
     near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 60 0.01
     near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 70 0.01
+    near pass_crossings [dict get $result pass_crossings] 0 0
 }
 lappend tests loop_margins_pass_falls_through {
     set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
         1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -220   1e7 10 -240   1e8 -10 -240   1e9 -20 -240
     }]
     set result [loop_margins $rows]
-    if {[dict get $result phase_margin_deg] >= 0} {
-        error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
-    }
+    near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
+    near pass_crossings [dict get $result pass_crossings] 1 0
+    near sense_crossings [dict get $result sense_crossings] 0 0
+}
+lappend tests loop_margins_sense_falls_through {
+    set rows [point_rows {
+        1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -220   1e7 10 -240   1e8 -10 -240   1e9 -20 -240
+    } {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125}]
+    set result [loop_margins $rows]
+    near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
+    near sense_crossings [dict get $result sense_crossings] 1 0
+    near pass_crossings [dict get $result pass_crossings] 0 0
+}
+lappend tests loop_margins_rising_crossing {
+    # 180 + 200 is positive, so only the crossing count makes this margin negative
+    set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115} {
+        1e3 40 170   1e4 30 200   1e5 -10 200   1e6 -20 200   1e7 -30 200
+    }]
+    set result [loop_margins $rows]
+    near pass_crossings [dict get $result pass_crossings] -1 0
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] -380 0.01
+    near phase_margin_deg [dict get $result phase_margin_deg] -380 0.01
+}
+lappend tests loop_margins_pass_five_poles {
+    set result [loop_margins [mixed_rows [pole_rows 1000 1e3] [pole_rows 1000 {1e6 1e6 1e6 1e6 1e6}]]]
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] -197.25 0.5
+    near pass_crossings [dict get $result pass_crossings] 1 0
+    near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 90.06 0.1
+    near sense_crossings [dict get $result sense_crossings] 0 0
+    near phase_margin_deg [dict get $result phase_margin_deg] -197.25 0.5
+    absent $result gain_margin_db pass_gain_margin_db
+}
+lappend tests loop_margins_pass_leading_phase {
+    set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
+        1e3 40 -10   1e4 35 -60   1e5 25 -90   1e6 10 0.6   1e7 -10 0.6   1e8 -30 -20   1e9 -50 -60
+    }]
+    set result [loop_margins $rows]
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 180.6 0.1
+    near pass_crossings [dict get $result pass_crossings] 0 0
+    near phase_margin_deg [dict get $result phase_margin_deg] 70 0.01
+}
+lappend tests loop_margins_gain_margin_past_180 {
+    set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120} {
+        1e3 40 -10   1e4 20 0.6   1e5 -20 0.6   1e6 -20 170   1e7 -20 190   1e8 -30 190
+    }]
+    set result [loop_margins $rows]
+    near pass_gain_margin_db [dict get $result pass_gain_margin_db] 20 0.01
+    near pass_crossings [dict get $result pass_crossings] 0 0
+    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 180.6 0.01
 }
 lappend tests loop_margins_open_at_top {
     set rows [point_rows {1e3 40 -90  1e6 20 -100  1e9 -20 -110} {1e3 40 -90  1e6 10 -60  1e9 5 -20}]
     set result [loop_margins $rows]
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 160 0.01
-    near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 79.9 0.1
+    absent $result pass_phase_margin_deg phase_margin_deg
+    near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 75 0.01
+}
+lappend tests loop_margins_open_at_top_command {
+    set rows [point_rows {1e3 40 -90  1e6 10 -60  1e9 5 -20} {1e3 40 -90  1e6 20 -100  1e9 -20 -110}]
+    lassign [run_script [scratch_file open_at_top.txt [rows_text $rows]]] status output
+    if {$status} {
+        error "the script failed with '$output'"
+    }
+    if {[regexp -line {^(sense_)?phase_margin_deg\s*=} $output]} {
+        error "a phase margin was printed: $output"
+    }
+    if {![regexp -line {^pass_phase_margin_deg = 75\.000$} $output]} {
+        error "the pass phase margin is missing: $output"
+    }
+    if {![regexp -line {^[^=]*sense[^=]*$} $output]} {
+        error "no line says why the sense probe has no phase margin: $output"
+    }
 }
