@@ -32,26 +32,42 @@ save v(VOUT) v(LOAD) i(vvin) i(vmaster)
 dc vload 0 3m 0.05m
 let last = length(v(VOUT)) - 1
 let supply = -i(vvin)
+
+* a netlist without the master probe leaves the -1 A in place
+let master = 0 * v(LOAD) - 1
+let master = i(vmaster)
+let probed = master[0] gt -1
+
+* ngspice stops a sweep at the first point that fails to converge and keeps the
+* points before it, so the last point must be checked to be the full load
+let complete = abs(v(LOAD)[last] - 3m) le 1u
 let live_light = abs(v(VOUT)[0] - 0.9) le 0.036 and supply[0] gt 10u
 let live_full = abs(v(VOUT)[last] - 0.9) le 0.036 and supply[last] gt 10u
-if live_light and live_full
+if complete and probed and live_light and live_full
 
-  let master = i(vmaster)
   let excess = master - 0.1 * v(LOAD)
 
-  * first rising crossing of 10 %, interpolated between sweep points
-  let handover_ma = -1
-  let k = 0
-  while k lt last
-    if excess[k] le 0 and excess[k + 1] gt 0
-      let step = v(LOAD)[k + 1] - v(LOAD)[k]
-      let handover_ma = (v(LOAD)[k] - excess[k] * step / (excess[k + 1] - excess[k])) * 1e3
-      break
+  * the search starts at the first step because any leakage is more than 10 % of no load
+  if excess[1] ge 0
+    let handover_ma = v(LOAD)[1] * 1e3
+    echo "handover_ma is an upper bound, the master carries 10 % at the first step"
+  else
+
+    * first rising crossing of 10 %, interpolated between sweep points
+    let handover_ma = v(LOAD)[last] * 1e3
+    let k = 1
+    while k lt last
+      if excess[k + 1] ge 0
+        let step = v(LOAD)[k + 1] - v(LOAD)[k]
+        let handover_ma = (v(LOAD)[k] - excess[k] * step / (excess[k + 1] - excess[k])) * 1e3
+        break
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    if k eq last
+      echo "handover_ma is a lower bound, the master stays under 10 % up to full load"
+    end
   end
-  if handover_ma ge 0
-    print handover_ma
-  end
+  print handover_ma
 end
 .endc

@@ -28,9 +28,13 @@ set num_threads=1
 dc vload 0 20m 0.5m
 let last = length(v(VOUT)) - 1
 let supply = -i(vvin)
+
+* ngspice stops a sweep at the first point that fails to converge and keeps the
+* points before it, so the last point must be checked to be the full load
+let complete = abs(v(LOAD)[last] - 20m) le 1u
 let live_light = abs(v(VOUT)[0] - 0.9) le 0.036 and supply[0] gt 10u
 let live_full = abs(v(VOUT)[last] - 0.9) le 0.036 and supply[last] gt 10u
-if live_light and live_full
+if complete and live_light and live_full
   let load_regulation_mv_per_ma = abs(v(VOUT)[0] - v(VOUT)[last]) / 20m
   print load_regulation_mv_per_ma
 
