@@ -16,10 +16,18 @@ xdut VIN 0 VOUT VOUT VREF EN RANGE didcot_rail
 bload VOUT 0 i={iload}*tanh(v(VOUT)/0.1)
 cload VOUT 0 {cload}
 
+* a 1 uA kick and 50 ps steps over the last 250 ns
+vkick kick 0 pwl(0 0 59.75u 0 59.76u 1u)
+bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
+vfine fine 0 pwl(0 0 59.74u 0 59.75u 1)
+nfine fine fine_step
+.model fine_step step_bound bound=50p
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+save v(VOUT) v(VIN) v(EN)
 
 tran 10n 60u 0 100n
 let run_end = time[length(time) - 1]
@@ -29,21 +37,26 @@ let enable_threshold = 0.5 * vecmax(v(VIN))
 let enable_time = -1
 meas tran enable_time when v(EN)=$&enable_threshold rise=1
 
-* last entry into the 4 % band, which counts only if VOUT is still inside it at the end
+* last entry into the 4 % band before the judged window
 let vout_error = abs(v(VOUT) - 0.9)
-let final_error = vout_error[length(vout_error) - 1]
 let settle_time = -1
 meas tran settle_time when vout_error=36m cross=last
 
+* settled level over the last 200 ns, after the kick has passed
+meas tran window_max max v(VOUT) from=59.8u to=60u
+meas tran window_min min v(VOUT) from=59.8u to=60u
+
 if run_end gt 59.99u
   let min_vout_v = vecmin(v(VOUT))
-  print min_vout_v
+  let ripple_mv = 1e3 * (window_max - window_min)
+  print min_vout_v ripple_mv
   if enable_time gt 0
     meas tran vout_peak max v(VOUT) from=$&enable_time to=$&run_end
     let peak_vout_v = vout_peak
     print peak_vout_v
   end
-  if enable_time gt 0 and settle_time gt enable_time and final_error lt 36m
+  let settled = max(abs(window_max - 0.9), abs(window_min - 0.9)) lt 36m and ripple_mv le 2
+  if enable_time gt 0 and settle_time gt enable_time and settled
     let startup_us = 1e6 * (settle_time - enable_time)
     print startup_us
   end

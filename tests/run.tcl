@@ -14,6 +14,19 @@ set work [file join $root build tests]
 file delete -force $work
 file mkdir $work
 
+# the decks' fine windows need the step-bound instrument
+set instrument [file join $root build osdi step_bound.osdi]
+if {![file exists $instrument]} {
+    puts stderr "no $instrument, run make first"
+    exit 1
+}
+set init [file join $work init]
+file mkdir $init
+set handle [open [file join $init .spiceinit] w]
+puts $handle "osdi $instrument"
+close $handle
+set env(SPICE_USERINIT_DIR) $init
+
 set passed 0
 set failed 0
 set misses {}

@@ -1,6 +1,7 @@
 * function deck on a stand-in output 5, 10, 20 and 5 mV off in the four settled windows
 * bench: benches/function.sp
 * expect: vout_error_mv = 20 tol 0.1
+* expect: ripple_mv = 0 tol 0.001
 * expect: gate_master_01_v = 1.2 tol 0.001
 * expect: gate_master_10_v = 0.5 tol 0.001
 vvin VIN 0 pwl(0 0 10u 1.2)

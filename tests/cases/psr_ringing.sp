@@ -1,0 +1,19 @@
+* psr deck on an LC tank with negative damping around 0.9 V, which the kick sets ringing
+* bench: benches/psr.sp
+* absent: psr_100k_db
+* expect: ripple_mv = 231 tol 20
+.param vdd=1.2 range_pin=1 iload=10m cload=0
+vvin VIN 0 dc {vdd} ac 1
+rq VIN 0 100k
+ebias BIAS 0 VIN 0 0.75
+ltank BIAS VOUT 100n
+ctank VOUT 0 10p
+rloss VOUT BIAS 1k
+bgain VOUT 0 i=-0.1m*tanh((v(VOUT)-0.9)/0.05)
+
+* the kick and the fine window of the deck
+vkick kick 0 pwl(0 0 100n 0 110n 1u)
+bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
+vfine fine 0 pwl(0 0 90n 0 100n 1)
+nfine fine fine_step
+.model fine_step step_bound bound=50p
