@@ -124,20 +124,39 @@ Miller loop oscillates with no load capacitance
    open.
 
 Pass probe crosses -180 degrees at high gain
-   The pass probe also opens the outer loop, and its open loop need not be
-   stable. At no load with 100 pF its phase passes -180 degrees at 89 kHz to
-   160 kHz with 45 to 57 dB of gain (RANGE 1 falling, RANGE 0 rising through
-   a resonance near 20 kHz), while transients at both points settle cleanly.
-   The margin script therefore judges the pass probe by its 0 dB crossings
-   alone and keeps the stricter rule (any -180 degree crossing with a gain of
-   1 or more fails) on the SENSE probe.
+   The pass probe also opens the outer loop. At no load with 100 pF its
+   phase passes -180 degrees at 89 kHz to 160 kHz with 45 to 57 dB of gain
+   (RANGE 1 falling, RANGE 0 rising through a resonance near 20 kHz), while
+   transients at both points settle cleanly. The first release therefore
+   judged the pass probe by its 0 dB crossings alone. That rule also read
+   163.8 degrees for a pass probe with five poles at 1 MHz and 60 dB, and a
+   wrapped phase turned +180.6 degrees at slow, 85 C, 20 mA, CL 0 into
+   -179.4. Both probes are now judged alike, by the unwrapped phase and the
+   net count of -180 degree crossings made at a gain of 1 or more, which is
+   zero for a stable loop whose open loop is stable. In the sign-off run on
+   commit f9eae75 that assumption fails on the pass probe. Its gain peaks
+   near 18 kHz with the phase rising by 180 degrees, as a right-half-plane
+   pole pair in the probe's open loop would make it. Where the count is -1
+   the margin prints near -400 degrees, and the ringing bench settles there
+   (typical, RANGE=1, no load, 100 pF, -20 C: -405.3 degrees and 0.21 mV).
+   Where the count is 0 the margin can print a pass while the loop
+   oscillates (typical, RANGE=1, 0.5 mA, CL 0, 85 C: 92.5 degrees and
+   181 mV). At the same point at -20 C the readings are the other way round
+   (-427.8 degrees and 0.0014 mV).
+   On this circuit the ringing bench therefore holds the stability verdict,
+   and the margin script needs the number of right-half-plane poles in each
+   probe's open loop before its figure can be trusted. The case is kept as
+   the listed miss loop_margins_pass_unstable_open_loop.
 
 Gain above 1 at 1 GHz
    With CL 0 and loads of 1.5 mA and more, the capacitor from VOUT to
    GATE_MASTER and the master form a local loop whose gain on the pass probe
    stays near +5 dB with almost no phase shift up to 1 GHz, so the probe
-   never crosses 0 dB. The margin is then taken from the phase at the top of
-   the sweep, and a probe that never reaches a gain of 1 is an error.
+   never crosses 0 dB. The first release took the margin from the phase at
+   the top of the sweep. The models say nothing beyond 1 GHz, so such a
+   probe now gives no margin, and the phase-margin rows fail at those
+   points. In the sign-off run on commit f9eae75 that is 20 mA with CL 0 at
+   every corner, and 1.5 to 10 mA with CL 0 in the handover sweep.
 
 Testbenches
 -----------
@@ -147,12 +166,71 @@ Measure windows past an aborted run
    window lies past the end of an aborted transient. Every transient deck
    checks that the run reached its last window before printing.
 
+Coarse steps hide the oscillation
+   The first release's function deck printed 1.22 mV at typical with CL 0,
+   where a transient with 50 ps steps at RANGE=1, 0.5 mA oscillates from
+   0.714 to 1.124 V at 142 MHz. Gear integration with a maximum step of 50
+   to 500 ns damps such an oscillation to microvolts. Every transient deck
+   now judges each settled level over its last 200 ns with a step of at most
+   50 ps, and prints its figure only where the peak-to-peak ripple there is
+   at most 2 mV. A 1 uA load kick 50 ns before each judged window starts any
+   oscillation that the coarse part left at rest.
+
+One maximum step for a whole transient
+   ngspice reads the maximum step once at the start of a ``tran`` and keeps
+   it through ``stop`` and ``resume``, and a new ``tran`` starts again from
+   the operating point. The fine windows are therefore bounded from inside
+   the circuit by a Verilog-A instrument that calls ``$bound_step(50 ps)``
+   while its control node is high (benches/instruments, compiled by OpenVAF).
+   It connects to no node of the macro. On an RC test deck with a 20 ns
+   maximum step, the longest step inside the window was 50 ps and outside it
+   2.52 ns.
+
+Kick response read as ripple
+   The first cut judged the whole 300 ns window including the 1 uA kick. At
+   typical, RANGE=0, no load, CL 0 the kick's own dip gave 1.28 mV of
+   ripple in a loop that settles, close to the 2 mV bound. The judged window
+   now starts 50 ns after the kick, where the same point shows 0.23 mV (the
+   quiescent deck in the sign-off run on commit f9eae75).
+
+Oscillating runs cost ten times the time
+   An oscillating loop forces small steps through every coarse part that
+   follows the first fine window. The first timed sign-off run took
+   53 CPU-minutes, 11.9 of them in 14 function runs of up to 162 s each.
+   The function deck now pauses at the end of each level and stops at the
+   first one outside the 4 % band, because its worst error can only grow
+   from there. It then prints that error and no ripple. The judged windows
+   were also cut from 300 to 250 ns of fine steps.
+
+Sweeps that stop early
+   ngspice ends a DC sweep at the first point that fails to converge, keeps
+   the points before it and carries on with the control block. A
+   load_regulation sweep that stopped at 10.2 mA printed 0.25 mV/mA where the
+   whole sweep gives 0.50. Both DC decks now print only when the swept load
+   reached its last value.
+
+Handover outside the sweep
+   At fast, 85 C the master already carries 28 % of the first 0.05 mA step,
+   and the handover deck reported no crossing, a missing value. It now
+   starts its search at the first step and prints 0.05 mA as an upper bound
+   there, or the last step as a lower bound where the master never reaches
+   10 %.
+
+Start-up pulls an unloaded rail below ground
+   At typical, RANGE=0, no load, CL 0, VOUT falls to -0.51 V just after EN
+   rises. EA_OUT slews from 1.19 to 0.37 V in about 150 ns while GATE_SLAVE
+   is still at VIN, and Cm drags the rail down with nothing but the divider
+   and wiring to hold it. With 100 pF the dip is 34 mV. The project's row
+   startup_floor (at least -50 mV, no load, CL 0) records it, and it is open
+   for the compensation release.
+
 Review runs
 -----------
 
-These runs were made once on the schematic netlists of this release. The
-sign-off figures come from ``signoff run signoff/didcot_rail.toml`` and the
-rest from single ngspice runs of the named bench.
+These runs were made once on the schematic netlists of the first release,
+with its testbenches and its margin script. The sign-off figures come from
+``signoff run signoff/didcot_rail.toml`` and the rest from single ngspice runs
+of the named bench.
 
 .. list-table::
    :header-rows: 1

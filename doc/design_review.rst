@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed once before design work, by reviewers who had only the
 specification, the locked limits and the plan. A second set of cases was found
-later by reading the plan and the specification. Each finding below was either
-fixed in the plan or the circuit, or is still open and listed in
-signoff/pending. The run that covers each one is named in the last column.
+later by reading the plan and the specification. The first release's benches
+were then measured against its circuit, and the cases where they passed an
+oscillating or incomplete result are in the third table. Each finding below
+was either fixed in the plan, the circuit or the benches, or is still open and
+listed in signoff/pending. The run that covers each one is named in the last
+column.
 
 Plan review
 -----------
@@ -122,3 +125,94 @@ Second review
      - Row phase_margin_handover at 0.25, 1, 1.5, 2, 5 and 10 mA with CL 0,
        30 and 100 pF, at the typical corner in CI.
      - phase_margin_handover row.
+
+Bench review
+------------
+
+These cases were measured on the first release's circuit, which is also the
+circuit of this release. The sign-off run named here is the whole
+``signoff run signoff/didcot_rail.toml`` on commit f9eae75, on the schematic
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - typical, 27 C, RANGE=1, 0.5 mA, CL 0 oscillates from 0.714 to
+       1.124 V at 142 MHz in a transient with 50 ps steps, while the
+       function deck's 100 ns steps damp it to microvolts and print
+       1.22 mV. The load-step, start-up, shutdown, quiescent and
+       supply-ramp decks were as blind.
+     - rows pass an oscillating loop
+     - Every transient deck kicks the load by 1 uA and judges each settled
+       level over 200 ns of 50 ps steps, with its peak-to-peak ripple, and
+       prints its figure only where that ripple is at most 2 mV. The
+       function deck prints its ripple for its own row. A ringing bench
+       applies a 20 uA, 1 us load pulse at the phase-margin points.
+     - function at CL 0 in the sign-off run: 251.5 mV at typical, where
+       the run stopped at its first level, against 1.2 mV with 100 pF.
+       ringing_full reads 181 mV at typical, 0.5 mA, CL 0, 85 C. The
+       ``*_ringing`` cases in tests/cases hold each deck's window to a
+       known ripple.
+   * - R13
+     - noise at RANGE=0, 1 mA, CL 0 printed 68.2 and 82.9 uVrms at -20 and
+       85 C while the loop oscillates there.
+     - binding rows pass an unstable point
+     - The noise and psr decks first kick their own point with 1 uA and
+       print nothing where the 200 ns window after it rings by more than
+       2 mV.
+     - tests/cases/noise_ringing.sp and psr_ringing.sp (an LC tank with
+       negative damping) print no figure, and the same tank without the
+       negative damping prints its known noise and PSR. In the sign-off
+       run the noise deck prints no figure at that point at any corner
+       (521 and 620 mV of ripple after the kick at typical).
+   * - R14
+     - A load_regulation sweep that aborts at 10.2 mA printed 0.25 mV/mA,
+       where the whole sweep gives 0.50.
+     - a binding row can pass a regulator that drops out
+     - The DC decks print only when the swept load reached its last value.
+     - tests/cases/load_regulation_aborted.sp and handover_aborted.sp print
+       nothing. Both printed a passing figure on the decks before the fix.
+   * - R15
+     - The margin script printed 163.8 degrees for a pass probe with five
+       poles at 1 MHz and 60 dB, and turned +180.6 degrees into -179.4 at
+       slow, 85 C, 20 mA, CL 0.
+     - stability rows pass an unstable loop and fail a stable one
+     - Both probes are judged by their unwrapped phase and by the net count
+       of -180 degree crossings made at a gain of 1 or more. A probe whose
+       gain is still 1 or more at 1 GHz gives no margin. Still open: the
+       count assumes an open loop with no right-half-plane pole, and the
+       pass probe's open loop has such a pair on this circuit (design
+       notes, stability).
+     - loop_margins_pass_five_poles, loop_margins_deck_five_poles and
+       loop_margins_pass_leading_phase in tests/loop_margins.test.tcl, with
+       loop_margins_open_at_top_command for the top of the sweep. The
+       listed miss loop_margins_pass_unstable_open_loop holds the open case.
+   * - R16
+     - The README and the pending list gave handover 0.45 to 0.6 mA, where a
+       run gave 0.295 mA at -20 C and 0.501 mA at 85 C. At fast, 85 C the
+       master carries 28 % of the first 0.05 mA step, which the deck
+       reported as no crossing.
+     - stale figures, and a miss reported as a missing value
+     - Every figure in the README and the pending list is taken from the
+       values.csv of the run that they name. The handover deck prints the
+       first step as an upper bound, and the last as a lower bound.
+     - The README table was read against values.csv of the run on commit
+       f9eae75. tests/cases/handover_first_step.sp and handover_never.sp.
+   * - R18
+     - 50 ps steps over whole transients would take about 340 runs and
+       10 M fine points, 80 to 170 CPU-minutes.
+     - misses the CI aim
+     - 50 ps steps only in judged windows of 200 to 250 ns (1.5 us for the
+       ringing pulse). The function deck stops at the first level outside
+       the 4 % band, because an oscillating loop costs ten times the
+       simulation time.
+     - The whole sign-off run under ``taskset -c 0,1`` took 20 min 8 s and
+       39.9 CPU-minutes, with
+       the CPU time of each bench in the README.

@@ -82,6 +82,17 @@ proc run_script {path} {
     return [list $status $output]
 }
 
+# a file that the reader and the script must both refuse, the script with no figure
+proc expect_refused {path what} {
+    if {![catch {read_loop_data $path}]} {
+        error "$what was read"
+    }
+    lassign [run_script $path] status output
+    if {!$status || [string match *=* $output]} {
+        error "the script printed '$output' with status $status"
+    }
+}
+
 set tests {
     loop_margins_single_pole {
         set result [loop_margins [pole_rows 1000 1e3]]
@@ -159,34 +170,13 @@ set tests {
         }
     }
     loop_margins_garbled_file {
-        set path [scratch_file garbled.txt "frequency sense_re sense_im pass_re pass_im\n10 100 -1 100 -1\n100 10 nan\n"]
-        if {![catch {read_loop_data $path}]} {
-            error "a garbled file was read"
-        }
-        lassign [run_script $path] status output
-        if {!$status || [string match *=* $output]} {
-            error "the script printed '$output' with status $status"
-        }
+        expect_refused [scratch_file garbled.txt "frequency sense_re sense_im pass_re pass_im\n10 100 -1 100 -1\n100 10 nan\n"] "a garbled file"
     }
     loop_margins_empty_file {
-        set path [scratch_file empty.txt ""]
-        if {![catch {read_loop_data $path}]} {
-            error "an empty file was read"
-        }
-        lassign [run_script $path] status output
-        if {!$status || [string match *=* $output]} {
-            error "the script printed '$output' with status $status"
-        }
+        expect_refused [scratch_file empty.txt ""] "an empty file"
     }
     loop_margins_falling_frequencies {
-        set path [scratch_file falling.txt "10 100 -1 100 -1\n100 10 -10 10 -10\n50 1 -1 1 -1\n"]
-        if {![catch {read_loop_data $path}]} {
-            error "a file with falling frequencies was read"
-        }
-        lassign [run_script $path] status output
-        if {!$status || [string match *=* $output]} {
-            error "the script printed '$output' with status $status"
-        }
+        expect_refused [scratch_file falling.txt "10 100 -1 100 -1\n100 10 -10 10 -10\n50 1 -1 1 -1\n"] "a file with falling frequencies"
     }
     loop_margins_deck_on_stand_in {
         # the loop_gain_two_pole case has already written this file
@@ -313,3 +303,26 @@ lappend tests loop_margins_open_at_top_command {
         error "no line says why the sense probe has no phase margin: $output"
     }
 }
+
+# 60 dB with a pole at 1 kHz and a right-half-plane pair at 1 MHz (damping 0.3) on the pass probe.
+# The closed loop has roots at 0.59 MHz +- j1.16 MHz, but the phase rises through the pair and never
+# crosses -180 degrees, so a net count that assumes a stable open loop reads a healthy margin.
+lappend tests loop_margins_pass_unstable_open_loop {
+    set rows {}
+    foreach row [pole_rows 1000 1e3] {
+        lassign $row frequency re im
+        set x [expr {$frequency / 1e6}]
+        set pair_re [expr {1 - $x * $x}]
+        set pair_im [expr {-0.6 * $x}]
+        set scale [expr {$pair_re * $pair_re + $pair_im * $pair_im}]
+        set pass_re [expr {($re * $pair_re + $im * $pair_im) / $scale}]
+        set pass_im [expr {($im * $pair_re - $re * $pair_im) / $scale}]
+        lappend rows [list $frequency $re $im $pass_re $pass_im]
+    }
+    set result [loop_margins $rows]
+    if {![dict exists $result phase_margin_deg] || [dict get $result phase_margin_deg] >= 0} {
+        error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
+    }
+}
+dict set listed_misses loop_margins_pass_unstable_open_loop \
+    "the net count of -180 degree crossings assumes that the probe's open loop has no right-half-plane pole"

@@ -6,6 +6,7 @@
 #   * expect: FIGURE = VALUE tol TOLERANCE
 #   * absent: FIGURE
 #   * miss: the reason this case is a known miss (it is reported, never counted as a failure)
+# A test file may name its own known misses, with their reasons, in the dict listed_misses.
 # The stand-in is spliced in front of the bench's .control block and run in ngspice.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -150,17 +151,20 @@ foreach path [lsort [glob -nocomplain -directory [file join $root tests cases] *
 foreach path [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {
     cd $root
     set tests {}
+    set listed_misses {}
     if {[catch {source $path} message]} {
         report [file tail $path] 0 $message
         continue
     }
     foreach {name body} $tests {
         cd $root
-        if {[catch {uplevel #0 $body} message]} {
-            report $name 0 $message
-        } else {
-            report $name 1 ""
+        set ok [expr {![catch {uplevel #0 $body} message]}]
+        if {[dict exists $listed_misses $name]} {
+            lappend misses "$name ([expr {$ok ? {now passes} : {still fails}}]): [dict get $listed_misses $name]"
+            puts "miss $name: [expr {$ok ? {} : $message}]"
+            continue
         }
+        report $name $ok [expr {$ok ? {} : $message}]
     }
 }
 
