@@ -86,7 +86,7 @@ Start-up with no load and no rail capacitance pulls VOUT down to -0.51 V at typi
 
 ## Sign-off cost
 
-The whole `signoff run` on commit f9eae75 took 20 min 8 s of wall time and 39.9 CPU-minutes (user and system time) under `taskset -c 0,1`, in 402 runs. On all eight cores of the same machine, `.ci/run` on commit 3f3846a (netlists, sign-off and the project's own tests) took 6 min 3 s and 46.6 CPU-minutes, because eight runs at once slow each other down. The time of each bench below is the sum over its runs of the time from writing the deck to its last log line, with two runs on two cores, so it stands for CPU time.
+The whole `signoff run` on commit f9eae75 took 20 min 8 s of wall time and 39.9 CPU-minutes (user and system time) under `taskset -c 0,1`, in 402 runs. On all eight cores of the same machine, `.ci/run` on commit 3f3846a (netlists, sign-off and the project's own tests) took 6 min 3 s and 46.6 CPU-minutes, with eight runs at a time. The time of each bench below is the sum over its runs of the time from writing the deck to its last log line, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
