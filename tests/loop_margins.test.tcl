@@ -82,6 +82,15 @@ proc run_script {path} {
     return [list $status $output]
 }
 
+# loop gain that a stand-in case in tests/cases has written, which run.tcl runs first
+proc case_loop_data {case} {
+    set path [file join build tests $case loop_gain.txt]
+    if {![file exists $path]} {
+        error "$path is missing, the $case case did not write it"
+    }
+    return [read_loop_data $path]
+}
+
 # a file that the reader and the script must both refuse, the script with no figure
 proc expect_refused {path what} {
     if {![catch {read_loop_data $path}]} {
@@ -179,12 +188,7 @@ set tests {
         expect_refused [scratch_file falling.txt "10 100 -1 100 -1\n100 10 -10 10 -10\n50 1 -1 1 -1\n"] "a file with falling frequencies"
     }
     loop_margins_deck_on_stand_in {
-        # the loop_gain_two_pole case has already written this file
-        set path [file join build tests loop_gain_two_pole loop_gain.txt]
-        if {![file exists $path]} {
-            error "$path is missing, the loop_gain_two_pole case did not write it"
-        }
-        set result [loop_margins [read_loop_data $path]]
+        set result [loop_margins [case_loop_data loop_gain_two_pole]]
         foreach probe {sense pass} {
             near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] 66.26 0.2
             near ${probe}_unity_gain_hz [dict get $result ${probe}_unity_gain_hz] 906066 9000
@@ -204,11 +208,7 @@ set tests {
         }
     }
     loop_margins_deck_five_poles {
-        set path [file join build tests loop_gain_five_pole loop_gain.txt]
-        if {![file exists $path]} {
-            error "$path is missing, the loop_gain_five_pole case did not write it"
-        }
-        set result [loop_margins [read_loop_data $path]]
+        set result [loop_margins [case_loop_data loop_gain_five_pole]]
         foreach probe {sense pass} {
             near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] -197.1 0.5
             near ${probe}_crossings [dict get $result ${probe}_crossings] 1 0
