@@ -25,7 +25,7 @@ bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 39.74u 0 39.75u 1 40u 1 40.01u 0 51.74u 0 51.75u 1 52u 1 52.01u 0
 + 67.74u 0 67.75u 1 68u 1 68.01u 0 79.74u 0 79.75u 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

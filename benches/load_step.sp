@@ -23,7 +23,7 @@ vkick kick 0 pwl(0 0 14.75u 0 14.76u 1u 15u 1u 15.01u 0 34.75u 0 34.76u 1u 35u 1
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 14.74u 0 14.75u 1 15u 1 15.01u 0 34.74u 0 34.75u 1 35u 1 35.01u 0 54.74u 0 54.75u 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

@@ -22,7 +22,7 @@ vkick kick 0 pwl(0 0 100n 0 110n 1u)
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 90n 0 100n 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

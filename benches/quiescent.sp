@@ -21,7 +21,7 @@ vkick kick 0 pwl(0 0 18u 0 18.01u 1u)
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 17.99u 0 18u 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

@@ -23,7 +23,7 @@ bpulse VOUT 0 i=v(pulse)*tanh(v(VOUT)/0.1)
 * 50 ps steps from the pulse to the end
 vfine fine 0 pwl(0 0 190n 0 200n 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

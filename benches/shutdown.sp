@@ -21,7 +21,7 @@ vkick kick 0 pwl(0 0 9.75u 0 9.76u 1u 10u 1u 10.01u 0)
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 9.74u 0 9.75u 1 10u 1 10.01u 0)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

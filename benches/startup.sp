@@ -21,7 +21,7 @@ vkick kick 0 pwl(0 0 59.75u 0 59.76u 1u)
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 59.74u 0 59.75u 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

@@ -19,7 +19,7 @@ vkick kick 0 pwl(0 0 1.04975m 0 1.04976m 1u)
 bkick VOUT 0 i=v(kick)*tanh(v(VOUT)/0.1)
 vfine fine 0 pwl(0 0 1.04974m 0 1.04975m 1)
 nfine fine fine_step
-.model fine_step step_bound bound=50p
+.include benches/instruments/step_bound.spice
 
 .options method=gear reltol=1e-4
 

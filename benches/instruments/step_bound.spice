@@ -1,0 +1,1 @@
+.model fine_step step_bound bound=50p
