@@ -13,7 +13,7 @@ ren EN_SOURCE EN 1k
 vrange RANGE_SOURCE 0 {range_pin*vdd}
 rrange RANGE_SOURCE RANGE 1k
 
-xdut VIN 0 VOUT VOUT MASTER_OUT VOUT VREF EN RANGE didcot_rail_split
+xdut VIN 0 VOUT VOUT MASTER_OUT VOUT VREF EN RANGE EA_OUT EA_OUT didcot_rail_split
 
 * master drain current probe
 vmaster MASTER_OUT VOUT 0

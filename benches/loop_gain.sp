@@ -1,6 +1,6 @@
 * didcot_rail loop gain by double injection at the sense and pass probes
 .include spice/didcot_rail.spice
-.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 pass_v=0 pass_i=0
+.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 pass_v=0 lopen=1e-12
 
 vvin VIN 0 {vdd}
 
@@ -13,15 +13,15 @@ ren EN_SOURCE EN 1k
 vrange RANGE_SOURCE 0 {range_pin*vdd}
 rrange RANGE_SOURCE RANGE 1k
 
-xdut VIN 0 VOUT PASS_OUT PASS_OUT SENSE VREF EN RANGE didcot_rail_split
+xdut VIN 0 VOUT VOUT VOUT SENSE VREF EN RANGE EA_OUT DRIVE didcot_rail_split
 bload VOUT 0 i={iload}*tanh(v(VOUT)/0.1)
 cload VOUT 0 {cload}
 
 * probes, each a series voltage source and a current source on its load side
-vprobe_sense SENSE VOUT dc 0 ac {sense_v}
+vprobe_sense SENSE_TAP VOUT dc 0 ac {sense_v}
+lopen SENSE_TAP SENSE {lopen}
 iprobe_sense 0 SENSE dc 0 ac {sense_i}
-vprobe_pass VOUT PASS_OUT dc 0 ac {pass_v}
-iprobe_pass 0 VOUT dc 0 ac {pass_i}
+vprobe_pass DRIVE EA_OUT dc 0 ac {pass_v}
 
 .options method=gear reltol=1e-4
 
@@ -47,21 +47,14 @@ if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
   let sense_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
   set sense_plot = $curplot
 
-  * pass probe
+  * inner probe: voltage injection at the inputs of the push-pull stage and the ATPS, with the
+  * outer loop opened at SENSE, so no loop is left closed
   alterparam sense_i=0
   alterparam pass_v=1
+  alterparam lopen=1e12
   reset
   ac dec 20 10 1g
-  set pass_voltage_run = $curplot
-  alterparam pass_v=0
-  alterparam pass_i=1
-  reset
-  ac dec 20 10 1g
-  let v1 = {$pass_voltage_run}.v(VOUT)
-  let i1 = {$pass_voltage_run}.i(vprobe_pass)
-  let v2 = v(VOUT)
-  let i2 = i(vprobe_pass)
-  let pass_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  let pass_loop = -v(EA_OUT)/v(DRIVE)
 
   * the margins are taken by the post script from this file
   let sense_re = real({$sense_plot}.sense_loop)

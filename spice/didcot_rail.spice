@@ -4,9 +4,9 @@
 .include ../build/netlist/didcot_pass.spice
 
 * pass-device drains on their own ports, so the loop-gain and handover benches can probe them
-.subckt didcot_rail_split VIN VSS VOUT SLAVE_OUT MASTER_OUT SENSE VREF EN RANGE
+.subckt didcot_rail_split VIN VSS VOUT SLAVE_OUT MASTER_OUT SENSE VREF EN RANGE EA_OUT DRIVE
 xbias VIN VSS EN IBIAS_EA IBIAS_PP IBIAS_ATPS didcot_bias
-xcore VIN VSS VOUT VREF FB GATE_SLAVE GATE_MASTER IBIAS_EA IBIAS_PP IBIAS_ATPS EN RANGE didcot_core
+xcore VIN VSS VOUT VREF FB GATE_SLAVE GATE_MASTER IBIAS_EA IBIAS_PP IBIAS_ATPS EN RANGE EA_OUT DRIVE didcot_core_split
 xpass VIN VSS SLAVE_OUT MASTER_OUT SENSE FB GATE_SLAVE GATE_MASTER didcot_pass
 
 * wire loads
@@ -17,5 +17,5 @@ xwire_vout VOUT VSS cparasitic c=200f
 .ends
 
 .subckt didcot_rail VIN VSS VOUT SENSE VREF EN RANGE
-xbody VIN VSS VOUT VOUT VOUT SENSE VREF EN RANGE didcot_rail_split
+xbody VIN VSS VOUT VOUT VOUT SENSE VREF EN RANGE EA_OUT EA_OUT didcot_rail_split
 .ends

@@ -23,24 +23,24 @@ C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -170 0 1 {name=l8 lab=IBIAS}
 T {only pulls a gate} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTHRESHOLD l=2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MTHRESHOLD l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=COMPARE}
-T {I0 = 1.12 uA, 0.13 uA of it offsets the keep current} 440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I0 = 7 uA, 1.4 uA for each input} 440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 620 -230 0 1 {name=l14 lab=VIN}
 C {lab_pin.sym} 620 -200 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 620 -170 0 1 {name=l16 lab=OUT}
-T {4 uA outruns pull-down leakage at ff, 85 C} 640 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MDIODE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA outruns pull-down leakage at ff, 85 C} 640 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MDIODE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l17 lab=OUT}
 C {lab_pin.sym} 820 -230 0 1 {name=l18 lab=VIN}
 C {lab_pin.sym} 820 -200 0 1 {name=l19 lab=VIN}
 C {lab_pin.sym} 820 -170 0 1 {name=l20 lab=OUT}
-T {master mirrors it 800 times} 840 -150 0 0 0.2 0.2 {}
+T {one of eight, master mirrors them 100 times} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l21 lab=ON}
 C {lab_pin.sym} 1020 -230 0 1 {name=l22 lab=VIN}
@@ -52,40 +52,40 @@ C {lab_pin.sym} -20 200 0 0 {name=l25 lab=ON}
 C {lab_pin.sym} 20 170 0 1 {name=l26 lab=SOURCE}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l28 lab=VSS}
-T {wide, a few mV at 1 uA} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MINPUT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, a few mV at 7 uA} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MINPUT1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l29 lab=IN}
 C {lab_pin.sym} 220 170 0 1 {name=l30 lab=COMPARE}
 C {lab_pin.sym} 220 200 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 220 230 0 1 {name=l32 lab=SOURCE}
-T {unit of the amplifier mirror} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MDOWNDIODE l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one of five, each a push-pull input unit} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MDOWNDIODE l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l33 lab=COMPARE}
 C {lab_pin.sym} 420 170 0 1 {name=l34 lab=COMPARE}
 C {lab_pin.sym} 420 200 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=l36 lab=VSS}
-T {takes I0 less the input} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MDOWN1 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes I0 less the inputs; 1 um against leakage} 440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MDOWN1 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l37 lab=COMPARE}
 C {lab_pin.sym} 620 170 0 1 {name=l38 lab=OUT}
 C {lab_pin.sym} 620 200 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 230 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDOWN2 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDOWN2 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l41 lab=COMPARE}
 C {lab_pin.sym} 820 170 0 1 {name=l42 lab=OUT}
 C {lab_pin.sym} 820 200 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 230 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MDOWN3 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MDOWN3 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l45 lab=COMPARE}
 C {lab_pin.sym} 1020 170 0 1 {name=l46 lab=OUT}
 C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1020 230 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MDOWN4 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MDOWN4 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l49 lab=COMPARE}
 C {lab_pin.sym} 1220 170 0 1 {name=l50 lab=OUT}
 C {lab_pin.sym} 1220 200 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 230 0 1 {name=l52 lab=VSS}
-T {pull-down, 30 times in four, up to 32 uA} 600 260 0 0 0.2 0.2 {}
+T {pull-down, 60 times in eight, 1 um long so it does not leak with COMPARE at 0.1 V} 600 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCLAMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l53 lab=OFF}
 C {lab_pin.sym} 1420 170 0 1 {name=l54 lab=COMPARE}
@@ -124,3 +124,87 @@ C {lab_pin.sym} 1020 -630 0 1 {name=l78 lab=ON}
 C {lab_pin.sym} 1020 -600 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1020 -570 0 1 {name=l80 lab=VSS}
 T {inverter, ON} 800 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MDIODE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -380 0 0 {name=l81 lab=OUT}
+C {lab_pin.sym} 20 -410 0 1 {name=l82 lab=VIN}
+C {lab_pin.sym} 20 -380 0 1 {name=l83 lab=VIN}
+C {lab_pin.sym} 20 -350 0 1 {name=l84 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -380 0 0 {name=MDIODE3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -380 0 0 {name=l85 lab=OUT}
+C {lab_pin.sym} 220 -410 0 1 {name=l86 lab=VIN}
+C {lab_pin.sym} 220 -380 0 1 {name=l87 lab=VIN}
+C {lab_pin.sym} 220 -350 0 1 {name=l88 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -380 0 0 {name=MDIODE4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -380 0 0 {name=l89 lab=OUT}
+C {lab_pin.sym} 420 -410 0 1 {name=l90 lab=VIN}
+C {lab_pin.sym} 420 -380 0 1 {name=l91 lab=VIN}
+C {lab_pin.sym} 420 -350 0 1 {name=l92 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -380 0 0 {name=MDIODE5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -380 0 0 {name=l93 lab=OUT}
+C {lab_pin.sym} 620 -410 0 1 {name=l94 lab=VIN}
+C {lab_pin.sym} 620 -380 0 1 {name=l95 lab=VIN}
+C {lab_pin.sym} 620 -350 0 1 {name=l96 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MDIODE6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -380 0 0 {name=l97 lab=OUT}
+C {lab_pin.sym} 820 -410 0 1 {name=l98 lab=VIN}
+C {lab_pin.sym} 820 -380 0 1 {name=l99 lab=VIN}
+C {lab_pin.sym} 820 -350 0 1 {name=l100 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MDIODE7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -380 0 0 {name=l101 lab=OUT}
+C {lab_pin.sym} 1020 -410 0 1 {name=l102 lab=VIN}
+C {lab_pin.sym} 1020 -380 0 1 {name=l103 lab=VIN}
+C {lab_pin.sym} 1020 -350 0 1 {name=l104 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -380 0 0 {name=MDIODE8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -380 0 0 {name=l105 lab=OUT}
+C {lab_pin.sym} 1220 -410 0 1 {name=l106 lab=VIN}
+C {lab_pin.sym} 1220 -380 0 1 {name=l107 lab=VIN}
+C {lab_pin.sym} 1220 -350 0 1 {name=l108 lab=OUT}
+T {mirror input, eight units against 480 um} 0 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MINPUT2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l109 lab=IN}
+C {lab_pin.sym} 20 570 0 1 {name=l110 lab=COMPARE}
+C {lab_pin.sym} 20 600 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 20 630 0 1 {name=l112 lab=SOURCE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MINPUT3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 600 0 0 {name=l113 lab=IN}
+C {lab_pin.sym} 220 570 0 1 {name=l114 lab=COMPARE}
+C {lab_pin.sym} 220 600 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 220 630 0 1 {name=l116 lab=SOURCE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MINPUT4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l117 lab=IN}
+C {lab_pin.sym} 420 570 0 1 {name=l118 lab=COMPARE}
+C {lab_pin.sym} 420 600 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 420 630 0 1 {name=l120 lab=SOURCE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MINPUT5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l121 lab=IN}
+C {lab_pin.sym} 620 570 0 1 {name=l122 lab=COMPARE}
+C {lab_pin.sym} 620 600 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 620 630 0 1 {name=l124 lab=SOURCE}
+T {inputs, five units compared with I0} 0 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDOWN5 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 400 0 0 {name=l125 lab=COMPARE}
+C {lab_pin.sym} 620 370 0 1 {name=l126 lab=OUT}
+C {lab_pin.sym} 620 400 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 620 430 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MDOWN6 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=l129 lab=COMPARE}
+C {lab_pin.sym} 820 370 0 1 {name=l130 lab=OUT}
+C {lab_pin.sym} 820 400 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 820 430 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MDOWN7 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=l133 lab=COMPARE}
+C {lab_pin.sym} 1020 370 0 1 {name=l134 lab=OUT}
+C {lab_pin.sym} 1020 400 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1020 430 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MDOWN8 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 400 0 0 {name=l137 lab=COMPARE}
+C {lab_pin.sym} 1220 370 0 1 {name=l138 lab=OUT}
+C {lab_pin.sym} 1220 400 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1220 430 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CCOMP1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l141 lab=COMPARE}
+C {lab_pin.sym} 800 830 0 0 {name=l142 lab=VSS}
+T {7.5 pF, 15 pF in two, keeps the master path slower than the slave path} 830 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CCOMP2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 0 {name=l143 lab=COMPARE}
+C {lab_pin.sym} 1000 830 0 0 {name=l144 lab=VSS}
