@@ -1,6 +1,6 @@
-* didcot_rail loop gain by double injection at the sense and pass probes
+* didcot_rail loop gain at the sense probe (double injection) and the inner probe (voltage injection at DRIVE)
 .include spice/didcot_rail.spice
-.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 pass_v=0 lopen=1e-12
+.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 inner_v=0 lopen=1e-12
 
 vvin VIN 0 {vdd}
 
@@ -21,7 +21,7 @@ cload VOUT 0 {cload}
 vprobe_sense SENSE_TAP VOUT dc 0 ac {sense_v}
 lopen SENSE_TAP SENSE {lopen}
 iprobe_sense 0 SENSE dc 0 ac {sense_i}
-vprobe_pass DRIVE EA_OUT dc 0 ac {pass_v}
+vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
 
 .options method=gear reltol=1e-4
 
@@ -50,20 +50,20 @@ if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
   * inner probe: voltage injection at the inputs of the push-pull stage and the ATPS, with the
   * outer loop opened at SENSE, so no loop is left closed
   alterparam sense_i=0
-  alterparam pass_v=1
+  alterparam inner_v=1
   alterparam lopen=1e12
   reset
   ac dec 20 10 1g
-  let pass_loop = -v(EA_OUT)/v(DRIVE)
+  let inner_loop = -v(EA_OUT)/v(DRIVE)
 
   * the margins are taken by the post script from this file
   let sense_re = real({$sense_plot}.sense_loop)
   let sense_im = imag({$sense_plot}.sense_loop)
-  let pass_re = real(pass_loop)
-  let pass_im = imag(pass_loop)
+  let inner_re = real(inner_loop)
+  let inner_im = imag(inner_loop)
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
-  wrdata loop_gain.txt sense_re sense_im pass_re pass_im
+  wrdata loop_gain.txt sense_re sense_im inner_re inner_im
 end
 .endc

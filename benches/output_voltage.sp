@@ -50,7 +50,7 @@ if abs(vout_op - 0.9) le 0.036 and supply gt 10u and run_end gt 4.99u
     let vout_v = window_level
     print vout_v
   end
-  let ea_out_v = {$op_plot}.v(xdut.xbody.xcore.ea_out)
+  let ea_out_v = {$op_plot}.v(xdut.ea_out)
   let tail_v = {$op_plot}.v(xdut.xbody.xcore.xea.tail)
   * the input device is taken as in weak inversion, where 0.1 V of drain-source voltage saturates it
   let ea_margin_v = tail_v - ea_out_v - 0.1

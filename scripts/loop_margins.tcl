@@ -135,7 +135,7 @@ proc probe_margins {frequencies reals imaginaries} {
 }
 
 proc loop_margins {rows} {
-    foreach probe {sense pass} {
+    foreach probe {sense inner} {
         set frequencies {}
         set reals {}
         set imaginaries {}
@@ -151,12 +151,12 @@ proc loop_margins {rows} {
 
     # combined figures
     set result [dict create]
-    if {[dict exists $margins(sense) phase_margin_deg] && [dict exists $margins(pass) phase_margin_deg]} {
+    if {[dict exists $margins(sense) phase_margin_deg] && [dict exists $margins(inner) phase_margin_deg]} {
         dict set result phase_margin_deg [expr {min([dict get $margins(sense) phase_margin_deg],
-                                                   [dict get $margins(pass) phase_margin_deg])}]
+                                                   [dict get $margins(inner) phase_margin_deg])}]
     }
     set gain_margins {}
-    foreach probe {sense pass} {
+    foreach probe {sense inner} {
         if {[dict exists $margins($probe) gain_margin_db]} {
             lappend gain_margins [dict get $margins($probe) gain_margin_db]
         }
@@ -170,7 +170,7 @@ proc loop_margins {rows} {
 
     # per-probe figures
     set notes {}
-    foreach probe {sense pass} {
+    foreach probe {sense inner} {
         dict for {name value} $margins($probe) {
             if {$name eq "open_top_db"} {
                 lappend notes [format "the %s loop gain is still %.1f dB at %.4g Hz, the top of the sweep,\

@@ -11,7 +11,7 @@ xbody VIN VSS VOUT VREF FB GATE_SLAVE GATE_MASTER IBIAS_EA IBIAS_PP IBIAS_ATPS E
 * push-pull stage and the ATPS on DRIVE, so the loop-gain bench can break every loop at one wire
 .subckt didcot_core_split VIN VSS VOUT VREF FB GATE_SLAVE GATE_MASTER IBIAS_EA IBIAS_PP IBIAS_ATPS EN RANGE EA_OUT DRIVE
 xea VIN VSS FB VREF EA_OUT IBIAS_EA EN didcot_error_amp
-xpp VIN VSS DRIVE GATE_SLAVE IBIAS_PP EN didcot_push_pull
+xpp VIN VSS DRIVE GATE_SLAVE IBIAS_PP EN RANGE didcot_push_pull
 xatps VIN VSS DRIVE GATE_MASTER IBIAS_ATPS EN RANGE didcot_atps
 
 * 8.1 pF sets 0.8 MHz unity gain with 77 uS of input gm; top plate on the high-impedance node

@@ -19,14 +19,14 @@ proc pole_rows {gain poles} {
 }
 
 # rows from points given as frequency, gain in dB and phase in degrees
-proc point_rows {sense_points {pass_points {}}} {
-    if {![llength $pass_points]} {
-        set pass_points $sense_points
+proc point_rows {sense_points {inner_points {}}} {
+    if {![llength $inner_points]} {
+        set inner_points $sense_points
     }
     set rows {}
-    foreach {frequency sense_db sense_deg} $sense_points {pass_frequency pass_db pass_deg} $pass_points {
+    foreach {frequency sense_db sense_deg} $sense_points {inner_frequency inner_db inner_deg} $inner_points {
         set row [list $frequency]
-        foreach db [list $sense_db $pass_db] deg [list $sense_deg $pass_deg] {
+        foreach db [list $sense_db $inner_db] deg [list $sense_deg $inner_deg] {
             set magnitude [expr {pow(10, $db / 20.0)}]
             set radians [expr {$deg * acos(-1) / 180}]
             lappend row [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
@@ -36,17 +36,17 @@ proc point_rows {sense_points {pass_points {}}} {
     return $rows
 }
 
-# sense columns from one set of rows and pass columns from another
-proc mixed_rows {sense_rows pass_rows} {
+# sense columns from one set of rows and inner columns from another
+proc mixed_rows {sense_rows inner_rows} {
     set rows {}
-    foreach sense $sense_rows pass $pass_rows {
-        lappend rows [list [lindex $sense 0] {*}[lrange $sense 1 2] {*}[lrange $pass 3 4]]
+    foreach sense $sense_rows inner $inner_rows {
+        lappend rows [list [lindex $sense 0] {*}[lrange $sense 1 2] {*}[lrange $inner 3 4]]
     }
     return $rows
 }
 
 proc rows_text {rows} {
-    set text "frequency sense_re sense_im pass_re pass_im\n"
+    set text "frequency sense_re sense_im inner_re inner_im\n"
     foreach row $rows {
         append text [join $row " "] \n
     }
@@ -115,7 +115,7 @@ set tests {
         set result [loop_margins [pole_rows 1000 {1e3 1e6}]]
         near phase_margin_deg [dict get $result phase_margin_deg] 51.90 0.2
         near unity_gain_hz [dict get $result unity_gain_hz] 786151 8000
-        near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 51.90 0.2
+        near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 51.90 0.2
     }
     loop_margins_three_poles {
         set result [loop_margins [pole_rows 4 {1e5 1e5 1e5}]]
@@ -130,7 +130,7 @@ set tests {
         set result [loop_margins $rows]
         near phase_margin_deg [dict get $result phase_margin_deg] 60 0.01
         near sense_crossings [dict get $result sense_crossings] 0 0
-        near pass_crossings [dict get $result pass_crossings] 0 0
+        near inner_crossings [dict get $result inner_crossings] 0 0
         absent $result gain_margin_db
     }
     loop_margins_worse_crossing_last {
@@ -151,7 +151,7 @@ set tests {
         set rows [point_rows {1e3 20 -140  1e4 -20 -140} {1e3 20 -110  1e4 -20 -110}]
         set result [loop_margins $rows]
         near phase_margin_deg [dict get $result phase_margin_deg] 40 0.01
-        near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 70 0.01
+        near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 70 0.01
     }
     loop_margins_worse_probe_pass {
         set rows [point_rows {1e3 20 -110  1e4 -20 -110} {1e3 20 -140  1e4 -20 -140}]
@@ -164,7 +164,7 @@ set tests {
         set narrow {1e3 20 -90  1e4 -10 -170  1e5 -12 -190}
         set result [loop_margins [point_rows $wide $narrow]]
         near sense_gain_margin_db [dict get $result sense_gain_margin_db] 15 0.01
-        near pass_gain_margin_db [dict get $result pass_gain_margin_db] 11 0.01
+        near inner_gain_margin_db [dict get $result inner_gain_margin_db] 11 0.01
         near gain_margin_db [dict get $result gain_margin_db] 11 0.01
         set result [loop_margins [point_rows $narrow $wide]]
         near gain_margin_db [dict get $result gain_margin_db] 11 0.01
@@ -179,7 +179,7 @@ set tests {
         }
     }
     loop_margins_garbled_file {
-        expect_refused [scratch_file garbled.txt "frequency sense_re sense_im pass_re pass_im\n10 100 -1 100 -1\n100 10 nan\n"] "a garbled file"
+        expect_refused [scratch_file garbled.txt "frequency sense_re sense_im inner_re inner_im\n10 100 -1 100 -1\n100 10 nan\n"] "a garbled file"
     }
     loop_margins_empty_file {
         expect_refused [scratch_file empty.txt ""] "an empty file"
@@ -189,7 +189,7 @@ set tests {
     }
     loop_margins_deck_on_stand_in {
         set result [loop_margins [case_loop_data loop_gain_two_pole]]
-        foreach probe {sense pass} {
+        foreach probe {sense inner} {
             near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] 66.26 0.2
             near ${probe}_unity_gain_hz [dict get $result ${probe}_unity_gain_hz] 906066 9000
         }
@@ -209,7 +209,7 @@ set tests {
     }
     loop_margins_deck_five_poles {
         set result [loop_margins [case_loop_data loop_gain_five_pole]]
-        foreach probe {sense pass} {
+        foreach probe {sense inner} {
             near ${probe}_phase_margin_deg [dict get $result ${probe}_phase_margin_deg] -197.1 0.5
             near ${probe}_crossings [dict get $result ${probe}_crossings] 1 0
         }
@@ -217,22 +217,22 @@ set tests {
     }
 }
 
-lappend tests loop_margins_pass_dip_returns {
+lappend tests loop_margins_inner_dip_returns {
     set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
         1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -200   1e7 10 -120   1e8 -10 -120   1e9 -20 -120
     }]
     set result [loop_margins $rows]
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 60 0.01
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 60 0.01
     near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 70 0.01
-    near pass_crossings [dict get $result pass_crossings] 0 0
+    near inner_crossings [dict get $result inner_crossings] 0 0
 }
-lappend tests loop_margins_pass_falls_through {
+lappend tests loop_margins_inner_falls_through {
     set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
         1e3 40 -90   1e4 35 -170   1e5 30 -200   1e6 20 -220   1e7 10 -240   1e8 -10 -240   1e9 -20 -240
     }]
     set result [loop_margins $rows]
     near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
-    near pass_crossings [dict get $result pass_crossings] 1 0
+    near inner_crossings [dict get $result inner_crossings] 1 0
     near sense_crossings [dict get $result sense_crossings] 0 0
 }
 lappend tests loop_margins_sense_falls_through {
@@ -242,7 +242,7 @@ lappend tests loop_margins_sense_falls_through {
     set result [loop_margins $rows]
     near phase_margin_deg [dict get $result phase_margin_deg] -60 0.01
     near sense_crossings [dict get $result sense_crossings] 1 0
-    near pass_crossings [dict get $result pass_crossings] 0 0
+    near inner_crossings [dict get $result inner_crossings] 0 0
 }
 lappend tests loop_margins_rising_crossing {
     # 180 + 200 is positive, so only the crossing count makes this margin negative
@@ -250,26 +250,26 @@ lappend tests loop_margins_rising_crossing {
         1e3 40 170   1e4 30 200   1e5 -10 200   1e6 -20 200   1e7 -30 200
     }]
     set result [loop_margins $rows]
-    near pass_crossings [dict get $result pass_crossings] -1 0
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] -380 0.01
+    near inner_crossings [dict get $result inner_crossings] -1 0
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] -380 0.01
     near phase_margin_deg [dict get $result phase_margin_deg] -380 0.01
 }
-lappend tests loop_margins_pass_five_poles {
+lappend tests loop_margins_inner_five_poles {
     set result [loop_margins [mixed_rows [pole_rows 1000 1e3] [pole_rows 1000 {1e6 1e6 1e6 1e6 1e6}]]]
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] -197.25 0.5
-    near pass_crossings [dict get $result pass_crossings] 1 0
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] -197.25 0.5
+    near inner_crossings [dict get $result inner_crossings] 1 0
     near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 90.06 0.1
     near sense_crossings [dict get $result sense_crossings] 0 0
     near phase_margin_deg [dict get $result phase_margin_deg] -197.25 0.5
-    absent $result gain_margin_db pass_gain_margin_db
+    absent $result gain_margin_db inner_gain_margin_db
 }
-lappend tests loop_margins_pass_leading_phase {
+lappend tests loop_margins_inner_leading_phase {
     set rows [point_rows {1e3 60 -90  1e4 40 -100  1e5 20 -105  1e6 0 -110  1e7 -20 -115  1e8 -40 -120  1e9 -60 -125} {
         1e3 40 -10   1e4 35 -60   1e5 25 -90   1e6 10 0.6   1e7 -10 0.6   1e8 -30 -20   1e9 -50 -60
     }]
     set result [loop_margins $rows]
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 180.6 0.1
-    near pass_crossings [dict get $result pass_crossings] 0 0
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 180.6 0.1
+    near inner_crossings [dict get $result inner_crossings] 0 0
     near phase_margin_deg [dict get $result phase_margin_deg] 70 0.01
 }
 lappend tests loop_margins_gain_margin_past_180 {
@@ -277,14 +277,14 @@ lappend tests loop_margins_gain_margin_past_180 {
         1e3 40 -10   1e4 20 0.6   1e5 -20 0.6   1e6 -20 170   1e7 -20 190   1e8 -30 190
     }]
     set result [loop_margins $rows]
-    near pass_gain_margin_db [dict get $result pass_gain_margin_db] 20 0.01
-    near pass_crossings [dict get $result pass_crossings] 0 0
-    near pass_phase_margin_deg [dict get $result pass_phase_margin_deg] 180.6 0.01
+    near inner_gain_margin_db [dict get $result inner_gain_margin_db] 20 0.01
+    near inner_crossings [dict get $result inner_crossings] 0 0
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 180.6 0.01
 }
 lappend tests loop_margins_open_at_top {
     set rows [point_rows {1e3 40 -90  1e6 20 -100  1e9 -20 -110} {1e3 40 -90  1e6 10 -60  1e9 5 -20}]
     set result [loop_margins $rows]
-    absent $result pass_phase_margin_deg phase_margin_deg
+    absent $result inner_phase_margin_deg phase_margin_deg
     near sense_phase_margin_deg [dict get $result sense_phase_margin_deg] 75 0.01
 }
 lappend tests loop_margins_open_at_top_command {
@@ -296,18 +296,18 @@ lappend tests loop_margins_open_at_top_command {
     if {[regexp -line {^(sense_)?phase_margin_deg\s*=} $output]} {
         error "a phase margin was printed: $output"
     }
-    if {![regexp -line {^pass_phase_margin_deg = 75\.000$} $output]} {
-        error "the pass phase margin is missing: $output"
+    if {![regexp -line {^inner_phase_margin_deg = 75\.000$} $output]} {
+        error "the inner phase margin is missing: $output"
     }
     if {![regexp -line {^[^=]*sense[^=]*$} $output]} {
         error "no line says why the sense probe has no phase margin: $output"
     }
 }
 
-# 60 dB with a pole at 1 kHz and a right-half-plane pair at 1 MHz (damping 0.3) on the pass probe.
+# 60 dB with a pole at 1 kHz and a right-half-plane pair at 1 MHz (damping 0.3) on the inner probe.
 # The closed loop has roots at 0.59 MHz +- j1.16 MHz, but the phase rises through the pair and never
 # crosses -180 degrees, so a net count that assumes a stable open loop reads a healthy margin.
-lappend tests loop_margins_pass_unstable_open_loop {
+lappend tests loop_margins_inner_unstable_open_loop {
     set rows {}
     foreach row [pole_rows 1000 1e3] {
         lassign $row frequency re im
@@ -315,14 +315,14 @@ lappend tests loop_margins_pass_unstable_open_loop {
         set pair_re [expr {1 - $x * $x}]
         set pair_im [expr {-0.6 * $x}]
         set scale [expr {$pair_re * $pair_re + $pair_im * $pair_im}]
-        set pass_re [expr {($re * $pair_re + $im * $pair_im) / $scale}]
-        set pass_im [expr {($im * $pair_re - $re * $pair_im) / $scale}]
-        lappend rows [list $frequency $re $im $pass_re $pass_im]
+        set inner_re [expr {($re * $pair_re + $im * $pair_im) / $scale}]
+        set inner_im [expr {($im * $pair_re - $re * $pair_im) / $scale}]
+        lappend rows [list $frequency $re $im $inner_re $inner_im]
     }
     set result [loop_margins $rows]
     if {![dict exists $result phase_margin_deg] || [dict get $result phase_margin_deg] >= 0} {
         error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
     }
 }
-dict set listed_misses loop_margins_pass_unstable_open_loop \
+dict set listed_misses loop_margins_inner_unstable_open_loop \
     "the net count of -180 degree crossings assumes that the probe's open loop has no right-half-plane pole"

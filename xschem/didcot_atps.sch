@@ -28,7 +28,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=COMPARE}
-T {I0 = 7 uA, 1.4 uA for each input} 440 -150 0 0 0.2 0.2 {}
+T {I0 = 7 uA, 1.75 uA for each input} 440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MKEEP l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 620 -230 0 1 {name=l14 lab=VIN}
@@ -175,12 +175,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l117 lab=IN}
 C {lab_pin.sym} 420 570 0 1 {name=l118 lab=COMPARE}
 C {lab_pin.sym} 420 600 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 420 630 0 1 {name=l120 lab=SOURCE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MINPUT5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 600 0 0 {name=l121 lab=IN}
-C {lab_pin.sym} 620 570 0 1 {name=l122 lab=COMPARE}
-C {lab_pin.sym} 620 600 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 620 630 0 1 {name=l124 lab=SOURCE}
-T {inputs, five units compared with I0} 0 660 0 0 0.2 0.2 {}
+T {inputs, four units compared with I0, so COMPARE idles near 0.1 V} 0 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDOWN5 l=1u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l125 lab=COMPARE}
 C {lab_pin.sym} 620 370 0 1 {name=l126 lab=OUT}
@@ -201,10 +196,65 @@ C {lab_pin.sym} 1180 400 0 0 {name=l137 lab=COMPARE}
 C {lab_pin.sym} 1220 370 0 1 {name=l138 lab=OUT}
 C {lab_pin.sym} 1220 400 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1220 430 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CCOMP1 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l141 lab=COMPARE}
-C {lab_pin.sym} 800 830 0 0 {name=l142 lab=VSS}
-T {7.5 pF, 15 pF in two, keeps the master path slower than the slave path} 830 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CCOMP2 model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 0 {name=l143 lab=COMPARE}
-C {lab_pin.sym} 1000 830 0 0 {name=l144 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MCAP1 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 800 0 0 {name=l141 lab=COMPARE}
+C {lab_pin.sym} 820 770 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 820 800 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 820 830 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MCAP2 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 800 0 0 {name=l145 lab=COMPARE}
+C {lab_pin.sym} 1020 770 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1020 800 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1020 830 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MCAP3 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l149 lab=COMPARE}
+C {lab_pin.sym} 1220 770 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 1220 800 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1220 830 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MCAP4 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 800 0 0 {name=l153 lab=COMPARE}
+C {lab_pin.sym} 1420 770 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 1420 800 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1420 830 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MCAP5 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 800 0 0 {name=l157 lab=COMPARE}
+C {lab_pin.sym} 1620 770 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 1620 800 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 1620 830 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MCAP6 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 800 0 0 {name=l161 lab=COMPARE}
+C {lab_pin.sym} 1820 770 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 1820 800 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 1820 830 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=MCAP7 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 950 0 0 {name=l165 lab=COMPARE}
+C {lab_pin.sym} 820 920 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 820 950 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 820 980 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 950 0 0 {name=MCAP8 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 950 0 0 {name=l169 lab=COMPARE}
+C {lab_pin.sym} 1020 920 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 1020 950 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 1020 980 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 950 0 0 {name=MCAP9 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 950 0 0 {name=l173 lab=COMPARE}
+C {lab_pin.sym} 1220 920 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 1220 950 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 1220 980 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 950 0 0 {name=MCAP10 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 950 0 0 {name=l177 lab=COMPARE}
+C {lab_pin.sym} 1420 920 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 1420 950 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1420 980 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 950 0 0 {name=MCAP11 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 950 0 0 {name=l181 lab=COMPARE}
+C {lab_pin.sym} 1620 920 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 1620 950 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1620 980 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 950 0 0 {name=MCAP12 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 950 0 0 {name=l185 lab=COMPARE}
+C {lab_pin.sym} 1820 920 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 1820 950 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1820 980 0 1 {name=l188 lab=VSS}
+T {gate capacitors on COMPARE, small in depletion so a step is fast, large above threshold so the master path is slow} 800 1100 0 0 0.2 0.2 {}

@@ -101,3 +101,21 @@ C {ipin.sym} 1960 -180 0 0 {name=p60 lab=INN}
 C {opin.sym} 1960 -140 0 0 {name=p61 lab=OUT}
 C {ipin.sym} 1960 -100 0 0 {name=p62 lab=IBIAS}
 C {ipin.sym} 1960 -60 0 0 {name=p63 lab=EN}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 200 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 200 0 0 {name=l68 lab=EN}
+C {lab_pin.sym} 1700 170 0 1 {name=l69 lab=VIN}
+C {lab_pin.sym} 1700 200 0 1 {name=l70 lab=VIN}
+C {lab_pin.sym} 1700 230 0 1 {name=l71 lab=DISABLE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 200 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 200 0 0 {name=l72 lab=EN}
+C {lab_pin.sym} 1900 170 0 1 {name=l73 lab=DISABLE}
+C {lab_pin.sym} 1900 200 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1900 230 0 1 {name=l75 lab=VSS}
+T {inverter, DISABLE} 1680 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 400 0 0 {name=l76 lab=DISABLE}
+C {lab_pin.sym} 1700 370 0 1 {name=l77 lab=OUT}
+C {lab_pin.sym} 1700 400 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 1700 430 0 1 {name=l79 lab=MIRROR}
+T {ties OUT to MIRROR while EN is low, so OUT rests near its working level and Cm kicks VOUT little at enable} 1640 450 0 0 0.2 0.2 {}

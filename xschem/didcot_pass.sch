@@ -75,12 +75,12 @@ C {sg13g2_pr/cap_cmim.sym} 2000 -80 2 0 {name=CFF model=cap_cmim w=34.9u l=34.9u
 C {lab_pin.sym} 2000 -110 0 0 {name=l31 lab=SENSE}
 C {lab_pin.sym} 2000 -50 0 0 {name=l32 lab=FB}
 T {1.83 pF cancels fb pole, bottom on sense} 2030 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MTRACK l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MTRACK l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=GATE_SLAVE}
 C {lab_pin.sym} 20 270 0 1 {name=l34 lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 20 330 0 1 {name=l36 lab=GATE_SLAVE}
-T {1:100 replica of the slave, load-tracking} 40 350 0 0 0.2 0.2 {}
+T {1:80 replica of the slave, load-tracking; 0.48 um left 44 degrees at 0.25 mA, ff} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CINT1 model=cap_cmim w=67u l=67u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l37 lab=SLAVE_OUT}
 C {lab_pin.sym} 400 330 0 0 {name=l38 lab=VSS}

@@ -10,6 +10,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=IN}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -300 -40 0 0 {name=p5 lab=IBIAS}
 C {ipin.sym} -300 0 0 0 {name=p6 lab=EN}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=RANGE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBIAS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VIN}
@@ -124,10 +125,6 @@ C {lab_pin.sym} 420 770 0 1 {name=l78 lab=BOOST}
 C {lab_pin.sym} 420 800 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 830 0 1 {name=l80 lab=VSS}
 T {takes the threshold less the input} 440 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CBOOST model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l81 lab=BOOST}
-C {lab_pin.sym} 600 830 0 0 {name=l82 lab=VSS}
-T {3 pF keeps the boost out of the loop band} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MBOUT1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l83 lab=BOOST}
 C {lab_pin.sym} 20 1070 0 1 {name=l84 lab=OUT}
@@ -249,3 +246,42 @@ C {lab_pin.sym} 4620 1070 0 1 {name=l176 lab=OUT}
 C {lab_pin.sym} 4620 1100 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 4620 1130 0 1 {name=l178 lab=VSS}
 T {boost pull-down, 48 times in 24, conducts above about 1.2 mA} 0 1160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CBOOST model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 770 0 0 {name=l179 lab=BOOST}
+C {lab_pin.sym} 600 830 0 0 {name=l180 lab=PLATE}
+T {3 pF keeps the boost out of the loop band at RANGE=0} 630 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MPLATE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 800 0 0 {name=l181 lab=ECONOMY}
+C {lab_pin.sym} 820 770 0 1 {name=l182 lab=PLATE}
+C {lab_pin.sym} 820 800 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 820 830 0 1 {name=l184 lab=VSS}
+T {grounds the boost capacitor at RANGE=0 only; floats it at RANGE=1 so steps stay fast} 840 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MECONP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l185 lab=RANGE}
+C {lab_pin.sym} 1220 770 0 1 {name=l186 lab=VIN}
+C {lab_pin.sym} 1220 800 0 1 {name=l187 lab=VIN}
+C {lab_pin.sym} 1220 830 0 1 {name=l188 lab=ECONOMY}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MECONN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 800 0 0 {name=l189 lab=RANGE}
+C {lab_pin.sym} 1420 770 0 1 {name=l190 lab=ECONOMY}
+C {lab_pin.sym} 1420 800 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1420 830 0 1 {name=l192 lab=VSS}
+T {inverter, ECONOMY} 1200 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MDISABLEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l193 lab=EN}
+C {lab_pin.sym} 1220 970 0 1 {name=l194 lab=VIN}
+C {lab_pin.sym} 1220 1000 0 1 {name=l195 lab=VIN}
+C {lab_pin.sym} 1220 1030 0 1 {name=l196 lab=DISABLE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MDISABLEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1000 0 0 {name=l197 lab=EN}
+C {lab_pin.sym} 1420 970 0 1 {name=l198 lab=DISABLE}
+C {lab_pin.sym} 1420 1000 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 1420 1030 0 1 {name=l200 lab=VSS}
+T {inverter, DISABLE} 1200 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MSOURCEOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1000 0 0 {name=l201 lab=DISABLE}
+C {lab_pin.sym} 1620 970 0 1 {name=l202 lab=SOURCE}
+C {lab_pin.sym} 1620 1000 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 1620 1030 0 1 {name=l204 lab=VSS}
+T {grounds the input sources while EN is low; floating, they let the UP diode charge BOOST and turn the slave on} 1600 1050 0 0 0.2 0.2 {}

@@ -14,13 +14,13 @@ vsource VOUT 0 0.912
 vtail tail gnd 1.0
 .ends
 .subckt core_standin gnd
-vamplifier ea_out gnd 0.6
 xea gnd amplifier_standin
 .ends
 .subckt body_standin gnd
 xcore gnd core_standin
 .ends
 .subckt regulator_standin gnd
+vamplifier ea_out gnd 0.6
 xbody gnd body_standin
 .ends
 xdut 0 regulator_standin
