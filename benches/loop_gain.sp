@@ -48,7 +48,7 @@ if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
   set sense_plot = $curplot
 
   * inner probe: voltage injection at the inputs of the push-pull stage and the ATPS, with the
-  * outer loop opened at SENSE, so no loop is left closed
+  * outer loop opened at SENSE; the local loops inside the stages (the master and Cmaster) stay closed
   alterparam sense_i=0
   alterparam inner_v=1
   alterparam lopen=1e12

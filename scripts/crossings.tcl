@@ -11,11 +11,14 @@ file mkdir $out
 set benches {output_voltage loop_gain load_step startup}
 set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
 
+set failures 0
+
+# printed figures, as signoff reads them
 proc figures {log} {
     set found {}
     foreach line [split $log \n] {
-        if {[regexp {^\s*([a-z_]+_(?:v|mv|deg|us|ma|hz|db))\s*=\s*(\S+)} $line -> name value]} {
-            lappend found $name $value
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
+            lappend found [string tolower $name] $value
         }
     }
     return $found
@@ -27,6 +30,7 @@ foreach {tag corner vdd temp} {slow_cold_1v32 slow 1.32 -20 fast_hot_1v15 fast 1
     if {[catch {exec signoff sim signoff/didcot_rail.toml {*}$benches --corner $corner \
             --at vdd=$vdd --at temp=$temp --samples 0 -j $cores --out [file join $out $tag] >& $log}]} {
         puts "$tag: signoff sim failed, see $log"
+        incr failures
     }
     set handle [open $log]
     foreach line [split [read $handle] \n] {
@@ -41,6 +45,7 @@ foreach {tag corner from to} {ff_mos_wcs_passives fast bcs wcs ss_mos_bcs_passiv
     if {[catch {exec signoff sim signoff/didcot_rail.toml {*}$benches --corner $corner \
             --samples 0 -j $cores --out $base >& $base.log}]} {
         puts "$tag: signoff sim failed, see $base.log"
+        incr failures
     }
     set init [lindex [glob -nocomplain [file join $base spice .spiceinit]] 0]
     foreach deck [lsort [glob -nocomplain [file join $base spec * * run.sp]]] {
@@ -54,10 +59,31 @@ foreach {tag corner from to} {ff_mos_wcs_passives fast bcs wcs ss_mos_bcs_passiv
         close $handle
         if {$init ne ""} { file copy -force $init [file join $folder .spiceinit] }
         set point "[file tail [file dirname $folder]] [file tail $folder]"
+
+        # the uncrossed run's data file must not stand in for a crossed run that wrote none
+        file delete [file join $folder loop_gain.txt]
         if {[catch {exec sh -c "cd $folder && ngspice -b crossed.sp 2>&1"} log]} {
             puts "$tag $point: ngspice failed"
+            incr failures
             continue
         }
-        puts "$tag $point: [figures $log]"
+
+        # the loop-gain deck leaves its margins to the post script, as in the configuration
+        if {[file exists [file join $folder loop_gain.txt]]} {
+            if {[catch {exec tclsh scripts/loop_margins.tcl $folder 2>@1} log]} {
+                puts "$tag $point: margin script failed: $log"
+                incr failures
+                continue
+            }
+        }
+        set found [figures $log]
+        if {![llength $found]} {
+            puts "$tag $point: no figure"
+            incr failures
+            continue
+        }
+        puts "$tag $point: $found"
     }
 }
+
+exit [expr {$failures > 0}]
