@@ -158,6 +158,94 @@ Gain above 1 at 1 GHz
    points. In the sign-off run on commit f9eae75 that is 20 mA with CL 0 at
    every corner, and 1.5 to 10 mA with CL 0 in the handover sweep.
 
+Compensation release
+--------------------
+
+The figures in this section come from ``signoff sim`` runs of single
+benches on copies of the schematic netlists, each copy differing from the
+release by the change named. Phase margins are the worse of the sense and
+inner probes.
+
+Wide single fingers carry too little current
+   An sg13_lv_pmos drawn 40u wide in one finger conducted about as much as an
+   8u device at the same bias, so a keep source sized that way lost to the
+   pull-down leakage. Every device wider than 10u is drawn in fingers of at
+   most 10u (the ATPS threshold source 14u in two, the keep source 40u in
+   four).
+
+Tian probes at the pass drains and at DRIVE
+   With the outer loop closed, a Tian probe at the pass drains or at DRIVE
+   reads an open loop with a right-half-plane pair at no load, formed by the
+   loop from EA_OUT through Cm, VOUT and the divider, so the crossing count
+   misreads it. The second probe is now a voltage injection at DRIVE with
+   SENSE opened by a large inductor at AC. On the first release's netlists
+   it flags the 0.5 mA, CL 0, 85 C point that oscillates (-63 degrees) and
+   passes the no-load points that settle.
+
+Master leakage at fast, 85 C with a 100:1 mirror
+   With one input unit against I0, COMPARE idled at 75 to 120 mV at ff,
+   85 C, and forty 3.75u pull-down units leaked 4 to 19 uA, more than the
+   keep current. The master then carried the divider current and VOUT rose
+   to 1.31 V. The fix was five input units with I0 five times larger, eight
+   pull-down units of 3.75u/1u (60 times the COMPARE diode) and a 20 uA keep
+   current (VOUT 0.9018 V at ff, 85 C, no load, both ranges and both CL).
+
+A MIM capacitor on COMPARE stalls the load step
+   The master path needs a slow COMPARE node for margin at 2 to 10 mA. With
+   15 pF of cap_cmim, charged only by I0, the 0.1 to 10 mA step undershot by
+   886 mV at slow, -20 C. Twelve NMOS gate capacitors (10u/10u) replace it.
+   They are small in depletion and large once COMPARE reaches the mirror
+   threshold, which gave 499 mV. COMPARE still climbed from 0.10 V at
+   0.5 V/us while the slave saturated. One input unit fewer lets COMPARE idle
+   higher, and the step then reads 75.6 mV. With three input units the master
+   leaks at idle, and the load-step deck prints no figure at five of six
+   points (97.8 to 138.8 mV of ripple).
+
+Boost capacitor against the load step
+   The 3 pF capacitor on the boost node held RANGE=0 stable from 1 to 2 mA,
+   but it made the load step undershoot by 747 mV at typical, -20 C. Without
+   it RANGE=0 read 17.7 to 34 degrees from 1 to 2 mA. A single 100 um2 NMOS
+   gate capacitor in its place still gave 522 mV. The capacitor is now
+   switched to VSS by its bottom plate at RANGE=0 only. A first version that
+   switched the top plate, with a device grounding the plate at RANGE=1,
+   ended a load-step transient with a time step too small at typical, 85 C.
+
+Tracking diode width
+   With the 0.48u load-tracking diode, RANGE=1 read 43.7 degrees at 0.25 mA,
+   CL 0, fast, 85 C. At 0.6u the worst of 216 points over every corner is
+   45.2 degrees (slow, -20 C, 0.5 mA, 100 pF). Raising the push-pull
+   reference to 10u instead cost the load step (448 mV at slow, -20 C), and
+   raising Cm to 9.5 pF left that point at 43.4 degrees.
+
+Floating input sources while disabled
+   With EN low, the push-pull tail switch left the input devices' sources
+   floating. Current from the UP diode reached BOOST through the input
+   devices, the boost mirror pulled GATE_SLAVE down, and VOUT rose to
+   1.318 V before EN rose and after it fell, at every corner. A device now
+   grounds the sources while EN is low, and start-up and shutdown peak at
+   0.925 and 0.902 V.
+
+Cm kick at enable
+   With OUT held at VIN while disabled, the error amplifier's output fell by
+   about 0.8 V at enable and Cm pulled an unloaded rail to -0.145 V at fast,
+   -20 C. OUT is now tied to the mirror node while EN is low, so it rests
+   near its working level, and startup_floor reads -0.9 mV at worst. The
+   weak pull-up then carries about 1 uA into the mirror while disabled.
+
+Handover spread
+   The ATPS compares an NMOS input's gate voltage with I0, and the slave's
+   threshold and the input's move the trip the same way over process. Three
+   attempts over every corner read 0.228 to 1.25 mA (five input units, 15 pF
+   MIM on COMPARE), 0.228 to 0.84 mA (a fast branch into COMPARE, dropped
+   because it leaked or cost 20 mA at slow, -20 C) and 0.058 to 0.48 mA (the release, four input
+   units). The row stays open. A current-mode comparison against a PMOS
+   replica of the slave would take the process out of the trip.
+
+Parameters appended by signoff
+   signoff appends its ``.param`` lines after the deck's own, so a copy of a
+   run deck edited by hand must keep that tail for the corner's supply and
+   load to hold.
+
 Testbenches
 -----------
 

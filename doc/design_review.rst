@@ -216,3 +216,124 @@ netlists.
      - The whole sign-off run under ``taskset -c 0,1`` took 20 min 8 s and
        39.9 CPU-minutes, with
        the CPU time of each bench in the README.
+
+Compensation review
+-------------------
+
+The compensation plan (Cint, the load-tracking diode, a 100:1 master mirror,
+a capacitor from VOUT to GATE_MASTER and a slow COMPARE node) was reviewed
+before it was built, and the changes made while closing the corners (NMOS
+gate capacitors on COMPARE, four ATPS input units, the boost capacitor at
+RANGE=0 only, the 0.6u tracking diode) were reviewed once more. Each
+reviewer had only the specification and the changed plan. The figures in the
+last column come from ``signoff sim`` runs on copies of the schematic
+netlists, with the phase margin taken as the worse of the sense and inner
+probes, unless the run is named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - The reference's single Miller compensation cannot hold the inner loop
+       over 0 to 20 mA and 1 to 100 pF.
+     - blocks the phase-margin rows
+     - Cint of 40 pF, the load-tracking diode and Cm of 8.1 pF.
+     - phase_margin_full, phase_margin_economy and phase_margin_handover at
+       every corner, 45.2 degrees worst over 216 points; the ringing rows at
+       every corner (20 uA pulse, 50 ps steps), 1.997 mV worst.
+   * - R19
+     - An 800:1 master mirror leaves the GATE_MASTER pole near the crossover
+       at the handover.
+     - blocks phase_margin_full at 0.5 mA
+     - Eight 0.6u/0.13u diodes against the 480u master, 2 pF from VOUT to
+       GATE_MASTER.
+     - phase_margin_handover at every corner. Still open in the form of the
+       second review's C1.
+   * - R20
+     - Cint cannot sit over the pass devices.
+     - costs area
+     - Cint is six 67u x 67u cap_cmim units of its own.
+     - Open: the area enters the README with the drawn core.
+   * - R21
+     - PSR follows the unity-gain frequency, and the pass pair nears triode
+       at slow, 85 C, 10 mA.
+     - costs the stretch row's margin
+     - psr run first at slow, 85 C.
+     - psr: -31.8 dB worst, at slow, 85 C, 100 pF, which also meets the
+       stretch row.
+   * - R22
+     - One probe alone misses a loop.
+     - passes an oscillating loop
+     - Every phase-margin figure is the worse of the sense probe and the
+       inner probe.
+     - loop_margins tests on both probes, and the loop_gain bench.
+   * - C1 (first)
+     - A 15 pF MIM capacitor on COMPARE, charged by I0, stalls the master in
+       a load step.
+     - misses load_step_undershoot
+     - NMOS gate capacitors and four input units.
+     - load_step at every corner: 102.5 mV worst, against 886 mV before.
+   * - C2 (first)
+     - The boost branch stays active at RANGE=1 from 16 to 20 mA.
+     - costs margin at full load
+     - Kept, and judged by the 20 mA points.
+     - phase_margin_full at 20 mA, every corner.
+   * - C3 (first)
+     - The tracking diode's ratio to the slave moves from 0.71 to 1.51 %
+       over the corners.
+     - moves the push-pull gain
+     - Kept, and judged over every corner.
+     - the phase-margin sweep over every corner.
+   * - C4 (first)
+     - The handover misses its window at the corners.
+     - misses handover
+     - Open, with three attempts in the design notes.
+     - handover, listed in signoff/pending.
+   * - C5 (first)
+     - The inner probe leaves the local loop of the master and Cmaster
+       closed.
+     - could hide a local oscillation
+     - Not measured on its own.
+     - The ringing rows, at their loads, would show an oscillation of that
+       loop.
+   * - C6 (first)
+     - Ringing near the 2 mV bound at no load, 100 pF, 85 C.
+     - thin margin
+     - None.
+     - ringing_full: 1.997 mV at fast, 85 C, no load, 100 pF.
+   * - C7 (first)
+     - The corner crossings were not run.
+     - untested corners
+     - ``make crossings`` runs them once outside CI.
+     - Recorded in the design notes.
+   * - C8 (first)
+     - Finger counts of the wide devices were not stated.
+     - drawing error
+     - Every device above 10u is drawn in fingers of at most 10u.
+     - The schematics.
+   * - C1 (second)
+     - A single voltage break at DRIVE with SENSE closed reads 32.7 to 41.6
+       degrees at RANGE=1, 0.5 mA, 100 pF (slow and typical), and its phase
+       dips to -184 degrees at 34 dB of gain at slow, -20 C.
+     - the row's margin depends on the break point
+     - Open.
+     - drive_break_margin in signoff/pending. The ringing rows at 0.5 mA,
+       100 pF settle within 2 mV at every corner.
+   * - C2 (second)
+     - RANGE falling at 2 mA connects the boost capacitor as the master is
+       released, and VOUT dips by 1.225 V (2 mA current load) or 324 mV
+       (450 Ohm) at typical.
+     - no row covers it
+     - Open.
+     - range_change_under_load in signoff/pending.
+   * - C3 (second)
+     - Load regulation at RANGE=0 over 0 to 2 mA reads 0.79 to 1.57 mV/mA.
+     - the locked row covers RANGE=1 only
+     - None in this release.
+     - load_regulation (RANGE=1): 0.135 mV/mA worst.
