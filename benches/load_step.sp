@@ -25,7 +25,11 @@ vfine fine 0 pwl(0 0 14.74u 0 14.75u 1 15u 1 15.01u 0 34.74u 0 34.75u 1 35u 1 35
 nfine fine fine_step
 .include benches/instruments/step_bound.spice
 
-.options method=gear reltol=1e-4
+* rshunt puts 1 pS from every node to ground (1 pA per volt, under 1e-6 of the
+* feedback divider's current). Without it the run at slow, 85 C stops with
+* 'Timestep too small' at the 35 us breakpoint while the 50 ps bound is on;
+* the design notes give the runs.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

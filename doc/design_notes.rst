@@ -246,6 +246,16 @@ Parameters appended by signoff
    run deck edited by hand must keep that tail for the corner's supply and
    load to hold.
 
+Load step stops at slow, 85 C
+   At slow, 85 C, 1.15 V the load-step deck stopped with 'Timestep too
+   small' at the 35 us breakpoint, where the kick ends and the load starts
+   to fall, with the 50 ps bound on; the passive crossing at 85 C stopped
+   the same way. Run by hand on that deck, the same circuit ran to the end
+   without the step bound (102.2 and 52.3 mV) or with a relative tolerance
+   of 1e-3 (99.9 and 44.1 mV); 100 Newton iterations a time point instead of 10
+   did not help. The deck now sets rshunt=1e12, 1 pS from every node to
+   ground, and reads 102.1 and 52.1 mV. The circuit is not changed.
+
 Testbenches
 -----------
 
