@@ -246,6 +246,19 @@ Parameters appended by signoff
    run deck edited by hand must keep that tail for the corner's supply and
    load to hold.
 
+Pass pair near triode at slow, 85 C
+   The budget keeps the pass pair 50 mV out of triode at 10 mA, slow,
+   85 C, 1.15 V. An operating point of the psr deck at that point, with
+   PSP's saturation voltage read per device, gives the slave 250.1 mV from
+   drain to source against 214.5 mV (35.6 mV out of triode, 0.41 mA) and
+   each master unit 250.1 mV against 279.0 mV (28.9 mV into triode,
+   2.40 mA of 9.6 mA). With six master units the master reads 244.2 mV and
+   with eight 224.6 mV, still under 50 mV out, because the saturation
+   voltage falls slowly in moderate inversion at 85 C. The psr row reads
+   -31.8 dB there. The budget stays open; the master's width is set again
+   with the drawn core, where its gate capacitance and mirror are drawn
+   together.
+
 Load step stops at slow, 85 C
    At slow, 85 C, 1.15 V the load-step deck stopped with 'Timestep too
    small' at the 35 us breakpoint, where the kick ends and the load starts

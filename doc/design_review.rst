@@ -266,7 +266,9 @@ probes, unless the run is named otherwise.
      - costs the stretch row's margin
      - psr run first at slow, 85 C.
      - psr: -31.8 dB worst, at slow, 85 C, 100 pF, which also meets the
-       stretch row.
+       stretch row. Open: an operating point of that deck puts the slave
+       35.6 mV out of triode and the master 28.9 mV into it, against the
+       50 mV budget (signoff/pending, pass_triode_margin).
    * - R22
      - One probe alone misses a loop.
      - passes an oscillating loop

@@ -1,17 +1,22 @@
 # didcot-rail
 
-didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). The circuit is the first release's whole regulator on transistors. This release gives it testbenches that see an oscillation, so that the compensation which follows is judged by benches that can fail it.
+didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). This release compensates the loop for every load and rail capacitance and closes the corners and mismatch on the schematic. The core is not drawn yet.
 
 ```
- VREF -(RC)-> INN +-----------+ EA_OUT  +-----------+ GATE_SLAVE  +------------+
-                  |   error   +----+--->| push-pull +------------>| slave pass +--+
- FB ------------> | amplifier |    |    +-----------+             +------------+  |
-            INP   +-----------+    |    +-----------+ GATE_MASTER +------------+  +--> VOUT
-                                   +--->| ATPS, I0  +------------>| master pass+--+
-                                   |    +-----------+      |      +------------+  |
-                                   +------ Cm 4.1 pF ------+--- Cmaster 2 pF -----+
+ VREF -(RC)-> INN +-----------+ EA_OUT  +-----------+ GATE_SLAVE  +------------+ SLAVE_OUT
+                  |   error   +----+--->| push-pull +----+------->| slave pass +----+--> Cint 40 pF
+ FB ------------> | amplifier |    |    | + boost   |    |        +------------+    |
+            INP   +-----------+    |    +-----------+    +-- load-tracking diode   |
+                                   |    +-----------+ GATE_MASTER +------------+    +--> VOUT
+                                   +--->| ATPS, I0, +------------>| master pass+----+
+                                   |    | COMPARE   |      |      +------------+    |
+                                   |    | gate caps |      +---- Cmaster 2 pF ------+
+                                   |    +-----------+                               |
+                                   +---------------- Cm 8.1 pF ---------------------+
  SENSE --> rppd divider, 4 units over 5 --> FB        bias (beta multiplier) --> IBIAS_EA, IBIAS_PP, IBIAS_ATPS
 ```
+
+Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode-connected PMOS at GATE_SLAVE, a 1:80 replica of the slave, lowers the push-pull gain as the load rises. COMPARE, the ATPS's internal node, is loaded by twelve NMOS gate capacitors that are small while the master is off and large once it conducts, so the master path is slow in small signal and fast in a load step. The boost branch of the push-pull stage has a 3 pF capacitor that is switched in at RANGE=0 only.
 
 ## Pins
 
@@ -32,7 +37,7 @@ Two commands serve a new user:
 - `make sim` writes the leaf netlists from the xschem schematics, compiles the testbenches' step-bound instrument and runs the function testbench at the typical corner.
 - `make test` does the same, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and then the project's own tests, which end with a line `N passed, N failed`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make stability-corners` sweeps the phase margin through the handover at the slow and fast corners. It is not part of CI, and it was not run for this release.
+The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI.
 
 ## Testbenches
 
@@ -80,9 +85,7 @@ Every figure below comes from the schematic netlists simulated by `signoff run s
 | ringing_full (project) | at most 2 mV | 181.3 mV | 589.4 mV | open |
 | ringing_economy (project) | at most 2 mV | 308.4 mV | 621.4 mV | open |
 
-The loop-gain bench reads the loop at two places: at SENSE, as planned, and between the pass drains and the node that joins Cm, SENSE and the load, where the Miller loop through the push-pull stage and the slave is seen as well. The phase-margin rows take the worse of the two. With no rail capacitance the first release's loop oscillates at light load, which the ringing bench shows at every corner. The net crossing count on the pass probe assumes an open loop with no right-half-plane pole, and on this circuit that probe's gain peaks near 18 kHz with its phase rising by 180 degrees. Its readings near -400 degrees therefore include points that the ringing bench shows settled, and at typical, 0.5 mA, CL 0, 85 C it reads 92.5 degrees where the loop oscillates. Until the margin script knows each probe's right-half-plane poles, the ringing bench holds the stability verdict. The design notes give the details.
-
-Start-up with no load and no rail capacitance pulls VOUT down to -0.51 V at typical, because EA_OUT slews down through Cm while GATE_SLAVE is still at VIN. The project's row startup_floor records it for the compensation release.
+The loop-gain bench reads the loop at two places. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path, without the right-half-plane pair that a break at the pass drains reads with SENSE closed. The local loops (the boost mirror, the ATPS's own loop, Cint and the tracking diode) stay closed at both. Phase is unwrapped and -180 degree crossings are counted net; a probe whose gain is still 1 or more at 1 GHz gives no margin. Each phase-margin figure in the table is the worse of the two probes, and the table names the probe that set it. A single break at DRIVE with SENSE closed, which no row uses, reads less at one point; signoff/pending lists it as drive_break_margin.
 
 ## Sign-off cost
 
@@ -104,7 +107,7 @@ The whole `signoff run` on commit f9eae75 took 20 min 8 s of wall time and 39.9 
 | load_regulation | 6 | 0.1 | 0.8 |
 | handover | 6 | 0.0 | 0.5 |
 
-The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps) and the loop-margin script. One test, a pass probe whose open loop has a right-half-plane pair, is a listed miss.
+The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps) and the loop-margin script. One test, an inner probe whose open loop is itself unstable, is a listed miss: the net crossing count misreads such a loop.
 
 ## Layout of the repository
 
