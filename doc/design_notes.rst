@@ -269,6 +269,20 @@ Load step stops at slow, 85 C
    did not help. The deck now sets rshunt=1e12, 1 pS from every node to
    ground, and reads 102.1 and 52.1 mV. The circuit is not changed.
 
+Corner crossings
+   ``make crossings`` was run once on commit ffd4797 (schematic, four
+   cores), with the load-step deck's shunt in. Every row it reads was met.
+   Slow and cold at 1.32 V: phase_margin_full 50.7 degrees,
+   phase_margin_economy 50.3 and phase_margin_handover 49.1 (2 mA, 100 pF),
+   start-up floor -0.2 mV and peak 0.911 V. Fast and hot at 1.15 V: 60.9,
+   62.1 and 56.5 degrees, start-up floor +128 mV and peak 0.926 V. With the
+   fast transistors and the worst-case passives the lowest margin was
+   51.3 degrees (RANGE=0, no load, CL 0, -20 C) and the load step 108.2
+   and 63.9 mV; with the slow transistors and the best-case passives 47.0
+   degrees (RANGE=1, 1 mA, 100 pF, 27 C) and 91.4 and 35.1 mV. VOUT stayed
+   within 0.8986 to 0.9015 V and no start-up fell below -2.2 mV or rose
+   above 0.927 V. The crossings ran no noise, PSR or mismatch benches.
+
 Testbenches
 -----------
 
@@ -334,6 +348,18 @@ Start-up pulls an unloaded rail below ground
    and wiring to hold it. With 100 pF the dip is 34 mV. The project's row
    startup_floor (at least -50 mV, no load, CL 0) records it, and it is open
    for the compensation release.
+
+Unity-gain frequency of the inner probe
+   In the sign-off run on commit ffd4797 the worst margin point (slow,
+   RANGE=1, 0.5 mA, 100 pF, -20 C) printed inner_unity_gain_hz = 20.0 beside
+   inner_phase_margin_deg = 45.211. Below the corner of the inductor that
+   opens SENSE the outer loop is still closed, so the inner probe's gain
+   rises through 1 near 20 Hz at +90 degrees before it falls through 1 near
+   3.5 MHz, and the script gave the frequency of the first crossing. The
+   margin was right, since it is the least over all crossings. The script
+   now gives the frequency of the crossing that sets the margin (3.50 MHz
+   there, rerun on the same data), and a test of a probe that rises through
+   1 checks it. No row reads the unity-gain frequency.
 
 Review runs
 -----------

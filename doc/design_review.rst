@@ -245,8 +245,9 @@ probes, unless the run is named otherwise.
      - blocks the phase-margin rows
      - Cint of 40 pF, the load-tracking diode and Cm of 8.1 pF.
      - phase_margin_full, phase_margin_economy and phase_margin_handover at
-       every corner, 45.2 degrees worst over 216 points; the ringing rows at
-       every corner (20 uA pulse, 50 ps steps), 1.997 mV worst.
+       every corner in the 114 loop_gain runs of the sign-off run on commit
+       ffd4797: 45.2 degrees worst, on the inner probe; the ringing rows at
+       every corner (20 uA pulse, 50 ps steps), 1.998 mV worst.
    * - R19
      - An 800:1 master mirror leaves the GATE_MASTER pole near the crossover
        at the handover.
@@ -259,7 +260,9 @@ probes, unless the run is named otherwise.
      - Cint cannot sit over the pass devices.
      - costs area
      - Cint is six 67u x 67u cap_cmim units of its own.
-     - Open: the area enters the README with the drawn core.
+     - The README sums the capacitor plates from the schematics: about
+       38,100 um2 of MIM and gate against the 0.06 mm2 macro. Open: the
+       drawn area comes with the drawn core.
    * - R21
      - PSR follows the unity-gain frequency, and the pass pair nears triode
        at slow, 85 C, 10 mA.
@@ -280,7 +283,7 @@ probes, unless the run is named otherwise.
        a load step.
      - misses load_step_undershoot
      - NMOS gate capacitors and four input units.
-     - load_step at every corner: 102.5 mV worst, against 886 mV before.
+     - load_step at every corner: 102.6 mV worst, against 886 mV before.
    * - C2 (first)
      - The boost branch stays active at RANGE=1 from 16 to 20 mA.
      - costs margin at full load
@@ -308,12 +311,14 @@ probes, unless the run is named otherwise.
      - Ringing near the 2 mV bound at no load, 100 pF, 85 C.
      - thin margin
      - None.
-     - ringing_full: 1.997 mV at fast, 85 C, no load, 100 pF.
+     - ringing_full: 1.998 mV at fast, 85 C, no load, 100 pF, with VOUT
+       highest at the start of the window and lowest at its end.
    * - C7 (first)
      - The corner crossings were not run.
      - untested corners
      - ``make crossings`` runs them once outside CI.
-     - Recorded in the design notes.
+     - Run once on commit ffd4797: every row met, 47.0 degrees the lowest
+       margin (design notes, Corner crossings).
    * - C8 (first)
      - Finger counts of the wide devices were not stated.
      - drawing error

@@ -88,10 +88,13 @@ proc probe_margins {frequencies reals imaginaries} {
         # 0 dB crossings, either direction
         if {($db0 > 0) != ($db1 > 0)} {
             set share [expr {$db0 / ($db0 - $db1)}]
-            lappend phase_margins [expr {180 + $phase0 + $share * ($phase1 - $phase0)}]
-            if {$unity_gain_hz eq ""} {
+            set margin [expr {180 + $phase0 + $share * ($phase1 - $phase0)}]
+            # the unity-gain frequency given is that of the crossing that sets the margin, so a
+            # probe whose gain rises through 1 at low frequency reports the crossing that matters
+            if {![llength $phase_margins] || $margin < [tcl::mathfunc::min {*}$phase_margins]} {
                 set unity_gain_hz [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
             }
+            lappend phase_margins $margin
         }
 
         # negative real axis crossings

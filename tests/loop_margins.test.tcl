@@ -139,13 +139,15 @@ set tests {
         }]
         set result [loop_margins $rows]
         near phase_margin_deg [dict get $result phase_margin_deg] 30 0.01
-        near unity_gain_hz [dict get $result unity_gain_hz] [expr {1e3 * pow(10, 20 / 30.0)}] 1
+        near unity_gain_hz [dict get $result unity_gain_hz] [expr {1e5 * pow(10, 10 / 30.0)}] 20
     }
     loop_margins_worse_crossing_first {
         set rows [point_rows {
             1e3 20 -150   1e4 -10 -150   1e5 10 -100   1e6 -20 -100   1e7 -30 -100
         }]
-        near phase_margin_deg [dict get [loop_margins $rows] phase_margin_deg] 30 0.01
+        set result [loop_margins $rows]
+        near phase_margin_deg [dict get $result phase_margin_deg] 30 0.01
+        near unity_gain_hz [dict get $result unity_gain_hz] [expr {1e3 * pow(10, 20 / 30.0)}] 1
     }
     loop_margins_worse_probe_sense {
         set rows [point_rows {1e3 20 -140  1e4 -20 -140} {1e3 20 -110  1e4 -20 -110}]
@@ -326,3 +328,15 @@ lappend tests loop_margins_inner_unstable_open_loop {
 }
 dict set listed_misses loop_margins_inner_unstable_open_loop \
     "the net count of -180 degree crossings assumes that the probe's open loop has no right-half-plane pole"
+
+# an inner probe whose gain rises through 1 at low frequency, as the DRIVE break reads below the
+# corner of the inductor that opens SENSE; the unity-gain frequency is the crossing near 3 MHz
+lappend tests loop_margins_inner_rises_through_one {
+    set sense {10 80 -90  1e2 60 -90  1e4 20 -95  1e6 -20 -100  1e7 -40 -110  1e8 -60 -120}
+    set inner {10 -6 90  1e2 20 80  1e4 40 0  1e6 10 -100  1e7 -10 -140  1e8 -30 -160}
+    set result [loop_margins [point_rows $sense $inner]]
+    near inner_phase_margin_deg [dict get $result inner_phase_margin_deg] 60 0.01
+    near inner_unity_gain_hz [dict get $result inner_unity_gain_hz] [expr {pow(10, 6.5)}] 1
+    near sense_unity_gain_hz [dict get $result sense_unity_gain_hz] 1e5 1
+    near phase_margin_deg [dict get $result phase_margin_deg] 60 0.01
+}

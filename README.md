@@ -18,6 +18,8 @@ didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 fo
 
 Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode-connected PMOS at GATE_SLAVE, a 1:80 replica of the slave, lowers the push-pull gain as the load rises. COMPARE, the ATPS's internal node, is loaded by twelve NMOS gate capacitors that are small while the master is off and large once it conducts, so the master path is slow in small signal and fast in a load step. The boost branch of the push-pull stage has a 3 pF capacitor that is switched in at RANGE=0 only.
 
+The core is not drawn yet. Its capacitor plates, summed from the widths and lengths in the schematics, take 36,884 um2 of MIM: Cint 26,934, Cm 5,402, the boost capacitor 1,998, Cmaster 1,332 and the feedback divider's feed-forward capacitor 1,218. The twelve MOS capacitors on COMPARE add 1,200 um2 of gate. That is about 38,100 um2 of the 0.06 mm2 macro area in the architecture's Budgets, before spacing, the pass devices, the amplifiers and the bias; the drawn area comes with the drawn core.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -53,59 +55,61 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated by `signoff run signoff/didcot_rail.toml` on commit f9eae75, with no layout extracted. The typical column gives the worst value at the typical process corner (1.2 V) at -20 C and 85 C, or at 27 C where the row names the typical corner alone. The last column is the status over every corner. A point with no figure is one where the testbench saw the loop ring, or the loop gain stay above 0 dB at 1 GHz, and it fails its row. Rows marked open are listed in signoff/pending with their reason.
+Every figure below comes from the schematic netlists simulated by `signoff run signoff/didcot_rail.toml -j 2` on commit ffd4797 under `taskset -c 0,1`, with no layout extracted. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. Later commits change only the documents, the pending list and the unity-gain frequency that the margin script prints beside each probe, which no row reads. The typical column gives the worst value at the typical process corner (1.2 V) at -20 C and 85 C, or at 27 C where the row names no temperature. The next column is the worst over every corner, with the point that set it. Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
 
-| Row | Limit | Typical | Every corner | Status |
+| Row | Limit | Typical | Every corner, and where | Status |
 |---|---|---|---|---|
-| phase_margin_full | at least 45 deg | -427.8 deg, no margin at 2 points | -457.4 deg, no margin at 6 points | open |
-| phase_margin_economy | at least 45 deg | -404.9 deg | -406.9 deg | open |
-| load_step_undershoot | at most 200 mV | 15.9 mV | 19.6 mV | met |
-| load_step_overshoot | at most 200 mV | 19.5 mV | 34.2 mV | met |
-| output_noise | at most 200 uVrms | 83.0 uVrms, no figure at 2 points | 94.4 uVrms, no figure at 7 points | open |
-| output_noise_stretch | at most 120 uVrms | 83.0 uVrms, no figure at 2 points | 94.4 uVrms, no figure at 7 points | stretch |
-| psr | at most -20 dB | -42.6 dB | -37.7 dB | met |
-| psr_stretch | at most -28 dB | -42.6 dB | -37.7 dB | met (stretch) |
-| load_regulation | at most 0.3 mV/mA | 0.089 mV/mA | 0.112 mV/mA | met |
-| vout | 0.864 to 0.936 V | 0.8993 to 0.9002 V, no figure at 3 points | 0.8989 to 0.9005 V, no figure at 7 points | open |
-| vout_full_load | 0.864 to 0.936 V | 0.8986 to 0.8989 V | 0.8980 to 0.8992 V | met |
-| vout_mismatch | 0.864 to 0.936 V | 0.8980 to 0.9036 V, no figure for 5 of 60 samples | typical only | open |
-| iq_economy | at most 40 uA | 25.2 uA | typical only | met |
-| iq_full | at most 80 uA | 26.4 uA with 100 pF, no figure with CL 0 | typical only | open |
-| function_typical | at most 36 mV | 251.5 mV with CL 0, 1.2 mV with 100 pF | typical only | open |
-| function_corners | at most 36 mV | 262.9 mV | 336.0 mV | open |
-| startup_enable | at most 50 us | 1.71 us | 2.03 us, no figure at 1 point | open |
-| startup_supply_ramp | 0.864 to 0.936 V | 0.8998 to 0.8999 V | 0.8998 to 0.9002 V, no figure at 1 point | open |
+| phase_margin_full | at least 45 deg | 53.6 deg, inner probe (0 mA, CL 0, -20 C) | 45.2 deg, inner probe (slow, 0.5 mA, 100 pF, -20 C) | met |
+| phase_margin_economy | at least 45 deg | 53.3 deg, inner probe (0 mA, CL 0, -20 C) | 50.9 deg, inner probe (fast, 0 mA, CL 0, -20 C) | met |
+| load_step_undershoot | at most 200 mV | 102.6 mV | 102.6 mV (typical, -20 C) | met |
+| load_step_overshoot | at most 200 mV | 48.3 mV | 52.1 mV (slow, 85 C) | met |
+| output_noise | at most 200 uVrms | 119.9 uVrms | 132.1 uVrms (slow, RANGE=0, 100 pF, 85 C) | met |
+| output_noise_stretch | at most 120 uVrms | 119.9 uVrms | 132.1 uVrms | missed (stretch, gates nothing) |
+| psr | at most -20 dB | -36.9 dB | -31.8 dB (slow, 100 pF, 85 C) | met |
+| psr_stretch | at most -28 dB | -36.9 dB | -31.8 dB | met (stretch) |
+| load_regulation | at most 0.3 mV/mA | 0.121 mV/mA | 0.135 mV/mA (slow, 85 C) | met |
+| vout | 0.864 to 0.936 V | 0.8988 to 0.9013 V | 0.8977 to 0.9018 V | met |
+| vout_full_load | 0.864 to 0.936 V | 0.8990 to 0.8991 V | 0.8984 to 0.8995 V | met |
+| vout_mismatch | 0.864 to 0.936 V | 0.8984 to 0.9039 V, fixed-seed samples | typical only | met |
+| iq_economy | at most 40 uA | 34.96 uA | typical only | met |
+| iq_full | at most 80 uA | 42.12 uA | typical only | met |
+| function_typical | at most 36 mV | 1.31 mV | typical only | met |
+| function_corners | at most 36 mV | 1.32 mV | 2.31 mV (slow, CL 0, -20 C) | met |
+| startup_enable | at most 50 us | 1.83 us | 2.58 us (slow, CL 0, -20 C) | met |
+| startup_supply_ramp | 0.864 to 0.936 V | 0.9004 to 0.9007 V | 0.9004 to 0.9010 V | met |
 | model_undershoot_error | at most 25 % | no model yet | | open |
-| startup_peak (project) | at most 0.936 V | 0.9004 V | 0.9007 V | met |
-| startup_floor (project) | at least -50 mV | -507 mV | -595 mV | open |
-| handover (project) | 0.25 to 1 mA | 0.295 to 0.501 mA | 0.05 (a bound) to 0.942 mA | open |
-| shutdown_peak (project) | at most 0.936 V | 0.917 V, no figure at 1 point | 0.952 V, no figure at 3 points | open |
-| phase_margin_handover (project) | at least 45 deg | -362.3 deg, no margin at 4 points | typical only | open |
-| function_ripple (project) | at most 2 mV | 0.024 mV with 100 pF, no figure with CL 0 | 0.032 mV, no figure at 6 points | open |
-| ringing_full (project) | at most 2 mV | 181.3 mV | 589.4 mV | open |
-| ringing_economy (project) | at most 2 mV | 308.4 mV | 621.4 mV | open |
+| startup_peak (project) | at most 0.936 V | 0.9198 V | 0.9249 V (fast, 85 C) | met |
+| startup_floor (project) | at least -50 mV | -0.06 mV | -0.86 mV (slow, 85 C) | met |
+| handover (project) | 0.25 to 1 mA | 0.150 to 0.297 mA | 0.058 (slow, -20 C) to 0.482 mA | open |
+| shutdown_peak (project) | at most 0.936 V | 0.9014 V | 0.9020 V (fast, 85 C) | met |
+| phase_margin_handover (project) | at least 45 deg | 50.4 deg, inner probe (1.5 mA, 100 pF) | 45.3 deg, inner probe (slow, 1 mA, 100 pF) | met |
+| function_ripple (project) | at most 2 mV | 0.145 mV | 0.145 mV | met |
+| ringing_full (project) | at most 2 mV | 1.379 mV | 1.998 mV (fast, 0 mA, 100 pF, 85 C) | met |
+| ringing_economy (project) | at most 2 mV | 1.445 mV | 1.797 mV (slow, 0 mA, 100 pF, 85 C) | met |
+
+The sense probe's own margin is at least 59.9 degrees at every point of the run (fast, RANGE=1, 0 mA, 100 pF, 85 C), so the inner probe sets every phase-margin figure above. The ringing rows read the residue of a 20 uA kick 300 to 500 ns after it ends; at the two worst points (no load, 100 pF, 85 C) VOUT is highest at the start of that window and lowest at its end, so the figure is a slow swing of the settling loop and not a ring inside the window. ringing_full is met with 2 uV to spare. Outside this run, `make crossings` on commit ffd4797 met every row it reads at the supply and passive crossings, with 47.0 degrees the lowest margin; the design notes give its figures.
 
 The loop-gain bench reads the loop at two places. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path, without the right-half-plane pair that a break at the pass drains reads with SENSE closed. The local loops (the boost mirror, the ATPS's own loop, Cint and the tracking diode) stay closed at both. Phase is unwrapped and -180 degree crossings are counted net; a probe whose gain is still 1 or more at 1 GHz gives no margin. Each phase-margin figure in the table is the worse of the two probes, and the table names the probe that set it. A single break at DRIVE with SENSE closed, which no row uses, reads less at one point; signoff/pending lists it as drive_break_margin.
 
 ## Sign-off cost
 
-The whole `signoff run` on commit f9eae75 took 20 min 8 s of wall time and 39.9 CPU-minutes (user and system time) under `taskset -c 0,1`, in 402 runs. On all eight cores of the same machine, `.ci/run` on commit 3f3846a (netlists, sign-off and the project's own tests) took 6 min 3 s and 46.6 CPU-minutes, with eight runs at a time. The time of each bench below is the sum over its runs of the time from writing the deck to its last log line, with two runs on two cores, so it stands for CPU time.
+The whole `signoff run` of the Results, on commit ffd4797 under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
-| ringing | 60 | 18.7 | 27 |
-| output_voltage | 120 | 7.1 | 6 |
-| startup | 48 | 4.5 | 85 |
-| function | 14 | 2.0 | 13 |
-| loop_gain | 78 | 2.0 | 5 |
-| noise | 24 | 1.8 | 7 |
-| load_step | 6 | 1.0 | 11 |
-| supply_ramp | 12 | 1.0 | 6 |
-| shutdown | 12 | 0.8 | 5 |
-| psr | 12 | 0.7 | 4 |
-| quiescent | 4 | 0.2 | 3 |
-| load_regulation | 6 | 0.1 | 0.8 |
-| handover | 6 | 0.0 | 0.5 |
+| ringing | 60 | 38.7 | 48 |
+| output_voltage | 120 | 17.2 | 12 |
+| function | 14 | 8.2 | 43 |
+| startup | 48 | 6.6 | 10 |
+| loop_gain | 114 | 5.0 | 4 |
+| noise | 24 | 3.5 | 12 |
+| load_step | 6 | 2.2 | 23 |
+| supply_ramp | 12 | 2.0 | 10 |
+| psr | 12 | 1.6 | 9 |
+| shutdown | 12 | 1.5 | 8 |
+| quiescent | 4 | 0.6 | 10 |
+| load_regulation | 6 | 0.1 | 2 |
+| handover | 6 | 0.1 | 1 |
 
 The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps) and the loop-margin script. One test, an inner probe whose open loop is itself unstable, is a listed miss: the net crossing count misreads such a loop.
 
