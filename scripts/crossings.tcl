@@ -13,16 +13,7 @@ set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
 
 set failures 0
 
-# printed figures, as signoff reads them
-proc figures {log} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
-            lappend found [string tolower $name] $value
-        }
-    }
-    return $found
-}
+source [file join $root scripts figures.tcl]
 
 # supply crossings
 foreach {tag corner vdd temp} {slow_cold_1v32 slow 1.32 -20 fast_hot_1v15 fast 1.15 85} {

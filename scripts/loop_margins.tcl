@@ -72,9 +72,10 @@ proc probe_margins {frequencies reals imaginaries} {
         lappend levels [expr {10 * log10($re * $re + $im * $im)}]
     }
 
-    set phase_margins {}
-    set gain_margins {}
+    # the worst 0 dB crossing: its phase margin and its frequency
+    set phase_margin ""
     set unity_gain_hz ""
+    set gain_margins {}
     set crossings 0
 
     for {set k 1} {$k < [llength $frequencies]} {incr k} {
@@ -91,10 +92,10 @@ proc probe_margins {frequencies reals imaginaries} {
             set margin [expr {180 + $phase0 + $share * ($phase1 - $phase0)}]
             # the unity-gain frequency given is that of the crossing that sets the margin, so a
             # probe whose gain rises through 1 at low frequency reports the crossing that matters
-            if {![llength $phase_margins] || $margin < [tcl::mathfunc::min {*}$phase_margins]} {
+            if {$phase_margin eq "" || $margin < $phase_margin} {
+                set phase_margin $margin
                 set unity_gain_hz [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
             }
-            lappend phase_margins $margin
         }
 
         # negative real axis crossings
@@ -119,10 +120,9 @@ proc probe_margins {frequencies reals imaginaries} {
         # no phase margin while the gain is still 1 or more at the top of the sweep, because the
         # crossing that decides it lies beyond the range of the models
         dict set result open_top_db [lindex $levels end]
-    } elseif {[llength $phase_margins] == 0} {
+    } elseif {$phase_margin eq ""} {
         error "the loop gain never reaches 0 dB"
     } else {
-        set phase_margin [tcl::mathfunc::min {*}$phase_margins]
         if {$crossings != 0} {
             set phase_margin [expr {-abs($phase_margin)}]
         }

@@ -53,15 +53,7 @@ proc control_block {bench} {
     return $block
 }
 
-proc figures {log} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
-            dict lappend found [string tolower $name] $value
-        }
-    }
-    return $found
-}
+source [file join $root scripts figures.tcl]
 
 proc run_case {path} {
     global work misses
