@@ -55,7 +55,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated by `signoff run signoff/didcot_rail.toml -j 2` on commit ffd4797 under `taskset -c 0,1`, with no layout extracted. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. Later commits change only the documents, the pending list and the unity-gain frequency that the margin script prints beside each probe, which no row reads. The typical column gives the worst value at the typical process corner (1.2 V) at -20 C and 85 C, or at 27 C where the row names no temperature. The next column is the worst over every corner, with the point that set it. Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
+Every figure below comes from the schematic netlists simulated by `signoff run signoff/didcot_rail.toml -j 2` on commit ffd4797 under `taskset -c 0,1`, with no layout extracted. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. Later commits change only the documents, the pending list, the unity-gain frequency that the margin script prints beside each probe, which no row reads, and the form of the margin script and the test runner (016c67f; a `signoff sim` of loop_gain at typical after it read the same 53.61, 53.311 and 50.369 deg). The typical column gives the worst value at the typical process corner (1.2 V) at -20 C and 85 C, or at 27 C where the row names no temperature. The next column is the worst over every corner, with the point that set it. Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
 
 | Row | Limit | Typical | Every corner, and where | Status |
 |---|---|---|---|---|
