@@ -3,21 +3,32 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 INSTRUMENTS := build/osdi/step_bound.osdi
 
-.PHONY: all netlist sim test signoff unit pending crossings clean
+.PHONY: all netlist layout layout-png sim test signoff unit pending crossings clean
 
-all: netlist $(INSTRUMENTS)
+all: netlist layout $(INSTRUMENTS)
 
 netlist:
 	tclsh scripts/netlist.tcl
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -f build/layout/didcot_core.gds
+	$(MAGIC) layout/didcot_core.tcl </dev/null
+	test -s build/layout/didcot_core.gds
+
+# the README's picture of the core, committed; outside CI
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/didcot_core.gds doc/didcot_core_layout.png
 
 build/osdi/%.osdi: benches/instruments/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-sim: netlist $(INSTRUMENTS)
+sim: netlist layout $(INSTRUMENTS)
 	signoff sim signoff/didcot_rail.toml function --corner typical
 
-signoff: netlist $(INSTRUMENTS)
+signoff: netlist layout $(INSTRUMENTS)
 	for config in $(RUNS); do signoff run $$config || exit 1; done
 
 unit: $(INSTRUMENTS)

@@ -51,7 +51,8 @@ if abs(vout_op - 0.9) le 0.036 and supply gt 10u and run_end gt 4.99u
     print vout_v
   end
   let ea_out_v = {$op_plot}.v(xdut.ea_out)
-  let tail_v = {$op_plot}.v(xdut.xbody.xcore.xea.tail)
+  * the rows simulate the core from its extraction, which names the tail xea_tail
+  let tail_v = {$op_plot}.v(xdut.xbody.xcore.xea_tail)
   * the input device is taken as in weak inversion, where 0.1 V of drain-source voltage saturates it
   let ea_margin_v = tail_v - ea_out_v - 0.1
   print ea_out_v tail_v ea_margin_v

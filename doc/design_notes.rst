@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note gives a failure met during design, its cause and the fix or the
-state it was left in. Figures name the run that made them. Every figure here
-comes from the schematic netlists in ngspice 45 with the PDK's models.
+state it was left in. Figures name the run that made them. Up to the drawn
+core release every figure comes from the schematic netlists in ngspice 45 with
+the PDK's models; that section names the netlist of each figure.
 
 Kit model checks
 ----------------
@@ -282,6 +283,563 @@ Corner crossings
    degrees (RANGE=1, 1 mA, 100 pF, 27 C) and 91.4 and 35.1 mV. VOUT stayed
    within 0.8986 to 0.9015 V and no start-up fell below -2.2 mV or rose
    above 0.927 V. The crossings ran no noise, PSR or mismatch benches.
+
+Drawn core release
+------------------
+
+The core (error amplifier, push-pull stage, ATPS, Cm and Cmaster) is drawn in
+Magic by layout/didcot_core.tcl and the three block scripts it sources. The
+figures in this section name their netlist. Extracted figures come from the
+core that ``signoff`` extracts from build/layout/didcot_core.gds
+(capacitance only), with the bias and the pass cell still simulated from
+their schematics. Schematic figures come from the same configuration with
+the core's layout key removed.
+
+The kit's guard ring fills the pSD hole
+   Kit MOS cells drawn with ``guard 1`` passed DRC alone, but with any metal
+   of the parent over them Magic wrote a pSD shape that covered the whole
+   ring, NMOS channel included (pSD.i and pSD.j). Devices are now drawn with
+   ``guard 0`` and the block scripts draw their own tie strips and n-wells.
+
+Via pads under the minimum area
+   A lone 0.36 um pad (0.13 um2) in a via stack is under the 0.144 um2 of
+   metal2 to metal4. The shared ``stack`` procedure stretches
+   the middle pads to 0.44 um.
+
+A MIM plate is at most 30 um
+   The kit's cap_cmim generator stops at 30 um. Cm is drawn as eight
+   24.3 um units, Cmaster as four 18.1 um units and the boost capacitor as
+   four 22.2 um units, and the schematics give the same units with m.
+
+Wiring at GATE_SLAVE
+   The first placement ran every net along the channel in one metal3 track
+   across the whole core, with GATE_SLAVE between DRIVE and GATE_MASTER.
+   Extracted, GATE_SLAVE carried 44 fF, 10 fF of it to DRIVE across the
+   push-pull stage, and phase_margin_full at typical fell from 53.6 to
+   49.0 deg (inner probe, 0 mA, CL 0, -20 C). Removing GATE_SLAVE's wiring
+   alone from the extracted netlist gave 57.0 deg. The push-pull stage is
+   now mirrored so its output sits at the core's left edge, each track runs
+   only from its pin to its farthest drop, and VSS lies between GATE_SLAVE
+   and DRIVE. GATE_SLAVE then carried 20 fF and the margin read 52.5 deg.
+
+Reference of the push-pull stage in units
+   The schematic drew XMREF as one 8u finger, the layout as four 2u
+   fingers matched to the 2u diode. Extracted, load_step_undershoot at
+   typical, -20 C rose from 102 to 176 mV, and the extracted core with the
+   schematic's push-pull devices put back read 101.8 mV. Swapping one group
+   of devices at a time showed that the reference alone moved it. The wide
+   finger conducts less per micron (see Wide single fingers carry too little
+   current), so the schematic's ratio was below 4. The undershoot hangs on
+   that ratio: four units of 1.7, 1.8, 1.9 and 2.0 um gave 70, 84, 155 and
+   176 mV, three 2u units left a 7.4 mV ripple after the step, and 3.5:1
+   (seven 2u units against two) left an 82 mV limit cycle after the step
+   back to 0.1 mA at slow, -20 C. The schematic now has four 2u units, as
+   drawn, which met the row at every corner on the schematic (175.6 mV at
+   typical, -20 C, with Cm still at 8.1 pF).
+
+Late ringing with 8.1 pF
+   With the reference in four units, ringing_full at fast, 85 C, no load,
+   100 pF read 2.015 mV on the schematic and 2.136 mV extracted, against
+   1.998 mV before. The window sees the tail of the loop's own settling after
+   a 5 mV overshoot, not an oscillation. Removing all wiring from the
+   extracted netlist gave 1.980 mV, removing one Cm unit 1.929 mV. Cm is now
+   7.2 pF in eight units. The worst extracted phase margin then read
+   47.7 deg (slow, RANGE=1, 0.5 mA, 100 pF, -20 C) against 47.6 deg with
+   nine units.
+
+Substrate ties for the layout faults
+   A planted fault must remove one tie and leave an N+ area more than 20 um
+   from every tie. The error amplifier's NMOS row has one tie, but its
+   switches sat within 14 um of the ATPS's ties. The amplifier is now
+   mirrored so its NMOS row faces the push-pull stage's capacitors, and with
+   the tie removed three N+ areas fail LU.b. The middle tie of the ATPS gate
+   capacitors carries a 0.4 um metal1 rail 0.31 um from the first row's gate
+   strap, which the other fault narrows to 0.2 um (M1.e).
+
+Schematic and extracted phase margins
+   The table gives every phase-margin point of the release. The extracted
+   column comes from ``signoff run signoff/didcot_rail.toml -j 6`` on the
+   release's circuit (Cm in eight units, the reference in four). The
+   schematic column comes from ``signoff sim`` of loop_gain at each corner
+   on the same circuit with the core's layout key removed. At slow, three
+   handover points at 10 mA stopped with "Transient op failed, timestep too
+   small" in that schematic run, so signoff recorded no value for the
+   handover row at slow there; the extracted run has every value. Over the
+   points with both figures the extraction moves the margin by -3.0 to
+   +0.8 deg; it costs 2.3 deg at the typical worst point and 2.4 deg at the
+   fast one, and gains 0.2 deg at the slow one.
+
+   Signoff reports 747.7 fF of wiring capacitance in the extracted core
+   (didcot_core.wiring_fF, ``signoff run signoff/didcot_core.toml``). The
+   largest parts are 166 fF between COMPARE and VSS along the ATPS gate
+   capacitors, 68 fF between VOUT and VSS under the capacitor plates, and
+   124 fF on the amplifier's tail. GATE_SLAVE carries 20 fF, GATE_MASTER
+   46 fF and EA_OUT 95 fF.
+
+.. list-table:: Phase margin, schematic and extracted core (deg)
+   :header-rows: 1
+
+   * - Row
+     - Point
+     - Schematic
+     - Extracted
+   * - full
+     - typical CL 0 0 mA RANGE=1 -20 C
+     - 55.1
+     - 52.8
+   * - full
+     - typical CL 0 0 mA RANGE=1 85 C
+     - 70.2
+     - 68.7
+   * - full
+     - typical CL 0 0.5 mA RANGE=1 -20 C
+     - 92.1
+     - 91.6
+   * - full
+     - typical CL 0 0.5 mA RANGE=1 85 C
+     - 90.2
+     - 89.6
+   * - full
+     - typical CL 0 20 mA RANGE=1 -20 C
+     - 82.5
+     - 81.9
+   * - full
+     - typical CL 0 20 mA RANGE=1 85 C
+     - 81.4
+     - 80.7
+   * - full
+     - typical CL 100 pF 0 mA RANGE=1 -20 C
+     - 77.5
+     - 76.3
+   * - full
+     - typical CL 100 pF 0 mA RANGE=1 85 C
+     - 69.2
+     - 68.3
+   * - full
+     - typical CL 100 pF 0.5 mA RANGE=1 -20 C
+     - 57.2
+     - 57.5
+   * - full
+     - typical CL 100 pF 0.5 mA RANGE=1 85 C
+     - 89.3
+     - 88.6
+   * - full
+     - typical CL 100 pF 20 mA RANGE=1 -20 C
+     - 82.2
+     - 81.7
+   * - full
+     - typical CL 100 pF 20 mA RANGE=1 85 C
+     - 81.1
+     - 80.4
+   * - full
+     - slow CL 0 0 mA RANGE=1 -20 C
+     - 57.3
+     - 55.2
+   * - full
+     - slow CL 0 0 mA RANGE=1 85 C
+     - 69.7
+     - 68.0
+   * - full
+     - slow CL 0 0.5 mA RANGE=1 -20 C
+     - 68.3
+     - 68.5
+   * - full
+     - slow CL 0 0.5 mA RANGE=1 85 C
+     - 81.8
+     - 82.4
+   * - full
+     - slow CL 0 20 mA RANGE=1 -20 C
+     - 77.9
+     - 77.4
+   * - full
+     - slow CL 0 20 mA RANGE=1 85 C
+     - 76.8
+     - 76.2
+   * - full
+     - slow CL 100 pF 0 mA RANGE=1 -20 C
+     - 77.8
+     - 76.7
+   * - full
+     - slow CL 100 pF 0 mA RANGE=1 85 C
+     - 73.4
+     - 72.6
+   * - full
+     - slow CL 100 pF 0.5 mA RANGE=1 -20 C
+     - 47.5
+     - 47.7
+   * - full
+     - slow CL 100 pF 0.5 mA RANGE=1 85 C
+     - 50.2
+     - 50.5
+   * - full
+     - slow CL 100 pF 20 mA RANGE=1 -20 C
+     - 77.7
+     - 77.2
+   * - full
+     - slow CL 100 pF 20 mA RANGE=1 85 C
+     - 76.6
+     - 76.0
+   * - full
+     - fast CL 0 0 mA RANGE=1 -20 C
+     - 53.4
+     - 51.0
+   * - full
+     - fast CL 0 0 mA RANGE=1 85 C
+     - 78.0
+     - 77.1
+   * - full
+     - fast CL 0 0.5 mA RANGE=1 -20 C
+     - 79.6
+     - 77.9
+   * - full
+     - fast CL 0 0.5 mA RANGE=1 85 C
+     - 56.8
+     - 57.6
+   * - full
+     - fast CL 0 20 mA RANGE=1 -20 C
+     - 65.2
+     - 64.0
+   * - full
+     - fast CL 0 20 mA RANGE=1 85 C
+     - 78.8
+     - 77.0
+   * - full
+     - fast CL 100 pF 0 mA RANGE=1 -20 C
+     - 77.3
+     - 76.4
+   * - full
+     - fast CL 100 pF 0 mA RANGE=1 85 C
+     - 57.0
+     - 56.1
+   * - full
+     - fast CL 100 pF 0.5 mA RANGE=1 -20 C
+     - 89.7
+     - 89.0
+   * - full
+     - fast CL 100 pF 0.5 mA RANGE=1 85 C
+     - 78.1
+     - 77.5
+   * - full
+     - fast CL 100 pF 20 mA RANGE=1 -20 C
+     - 62.3
+     - 60.0
+   * - full
+     - fast CL 100 pF 20 mA RANGE=1 85 C
+     - 75.2
+     - 72.2
+   * - economy
+     - typical CL 0 0 mA RANGE=0 -20 C
+     - 54.8
+     - 52.6
+   * - economy
+     - typical CL 0 0 mA RANGE=0 85 C
+     - 71.7
+     - 70.1
+   * - economy
+     - typical CL 0 2 mA RANGE=0 -20 C
+     - 85.4
+     - 84.8
+   * - economy
+     - typical CL 0 2 mA RANGE=0 85 C
+     - 83.1
+     - 82.4
+   * - economy
+     - typical CL 100 pF 0 mA RANGE=0 -20 C
+     - 77.4
+     - 76.2
+   * - economy
+     - typical CL 100 pF 0 mA RANGE=0 85 C
+     - 68.9
+     - 68.1
+   * - economy
+     - typical CL 100 pF 2 mA RANGE=0 -20 C
+     - 83.4
+     - 82.8
+   * - economy
+     - typical CL 100 pF 2 mA RANGE=0 85 C
+     - 80.6
+     - 79.9
+   * - economy
+     - slow CL 0 0 mA RANGE=0 -20 C
+     - 57.1
+     - 55.0
+   * - economy
+     - slow CL 0 0 mA RANGE=0 85 C
+     - 70.0
+     - 68.4
+   * - economy
+     - slow CL 0 2 mA RANGE=0 -20 C
+     - 81.2
+     - 80.8
+   * - economy
+     - slow CL 0 2 mA RANGE=0 85 C
+     - 79.9
+     - 79.4
+   * - economy
+     - slow CL 100 pF 0 mA RANGE=0 -20 C
+     - 77.8
+     - 76.7
+   * - economy
+     - slow CL 100 pF 0 mA RANGE=0 85 C
+     - 73.3
+     - 72.5
+   * - economy
+     - slow CL 100 pF 2 mA RANGE=0 -20 C
+     - 79.5
+     - 79.1
+   * - economy
+     - slow CL 100 pF 2 mA RANGE=0 85 C
+     - 78.2
+     - 77.7
+   * - economy
+     - fast CL 0 0 mA RANGE=0 -20 C
+     - 53.0
+     - 50.6
+   * - economy
+     - fast CL 0 0 mA RANGE=0 85 C
+     - 79.1
+     - 78.2
+   * - economy
+     - fast CL 0 2 mA RANGE=0 -20 C
+     - 84.2
+     - 83.7
+   * - economy
+     - fast CL 0 2 mA RANGE=0 85 C
+     - 86.5
+     - 86.1
+   * - economy
+     - fast CL 100 pF 0 mA RANGE=0 -20 C
+     - 77.3
+     - 76.3
+   * - economy
+     - fast CL 100 pF 0 mA RANGE=0 85 C
+     - 58.2
+     - 57.3
+   * - economy
+     - fast CL 100 pF 2 mA RANGE=0 -20 C
+     - 78.2
+     - 78.2
+   * - economy
+     - fast CL 100 pF 2 mA RANGE=0 85 C
+     - 83.5
+     - 82.7
+   * - handover
+     - typical CL 0 0.25 mA RANGE=1
+     - 65.7
+     - 64.1
+   * - handover
+     - typical CL 0 1 mA RANGE=1
+     - 71.4
+     - 71.6
+   * - handover
+     - typical CL 0 1.5 mA RANGE=1
+     - 66.4
+     - 66.5
+   * - handover
+     - typical CL 0 2 mA RANGE=1
+     - 64.8
+     - 64.9
+   * - handover
+     - typical CL 0 5 mA RANGE=1
+     - 67.1
+     - 67.2
+   * - handover
+     - typical CL 0 10 mA RANGE=1
+     - 81.0
+     - 80.6
+   * - handover
+     - typical CL 30 pF 0.25 mA RANGE=1
+     - 75.8
+     - 74.7
+   * - handover
+     - typical CL 30 pF 1 mA RANGE=1
+     - 63.7
+     - 63.9
+   * - handover
+     - typical CL 30 pF 1.5 mA RANGE=1
+     - 60.6
+     - 60.7
+   * - handover
+     - typical CL 30 pF 2 mA RANGE=1
+     - 59.8
+     - 59.9
+   * - handover
+     - typical CL 30 pF 5 mA RANGE=1
+     - 63.3
+     - 63.4
+   * - handover
+     - typical CL 30 pF 10 mA RANGE=1
+     - 77.7
+     - 77.3
+   * - handover
+     - typical CL 100 pF 0.25 mA RANGE=1
+     - 84.0
+     - 83.5
+   * - handover
+     - typical CL 100 pF 1 mA RANGE=1
+     - 51.7
+     - 51.9
+   * - handover
+     - typical CL 100 pF 1.5 mA RANGE=1
+     - 51.1
+     - 51.2
+   * - handover
+     - typical CL 100 pF 2 mA RANGE=1
+     - 51.5
+     - 51.6
+   * - handover
+     - typical CL 100 pF 5 mA RANGE=1
+     - 56.6
+     - 56.7
+   * - handover
+     - typical CL 100 pF 10 mA RANGE=1
+     - 71.5
+     - 71.1
+   * - handover
+     - slow CL 0 0.25 mA RANGE=1
+     - none recorded
+     - 92.5
+   * - handover
+     - slow CL 0 1 mA RANGE=1
+     - none recorded
+     - 60.9
+   * - handover
+     - slow CL 0 1.5 mA RANGE=1
+     - none recorded
+     - 59.6
+   * - handover
+     - slow CL 0 2 mA RANGE=1
+     - none recorded
+     - 59.7
+   * - handover
+     - slow CL 0 5 mA RANGE=1
+     - none recorded
+     - 68.0
+   * - handover
+     - slow CL 0 10 mA RANGE=1
+     - none recorded
+     - 76.1
+   * - handover
+     - slow CL 30 pF 0.25 mA RANGE=1
+     - none recorded
+     - 86.4
+   * - handover
+     - slow CL 30 pF 1 mA RANGE=1
+     - none recorded
+     - 55.6
+   * - handover
+     - slow CL 30 pF 1.5 mA RANGE=1
+     - none recorded
+     - 55.2
+   * - handover
+     - slow CL 30 pF 2 mA RANGE=1
+     - none recorded
+     - 55.7
+   * - handover
+     - slow CL 30 pF 5 mA RANGE=1
+     - none recorded
+     - 64.6
+   * - handover
+     - slow CL 30 pF 10 mA RANGE=1
+     - none recorded
+     - 73.4
+   * - handover
+     - slow CL 100 pF 0.25 mA RANGE=1
+     - none recorded
+     - 55.2
+   * - handover
+     - slow CL 100 pF 1 mA RANGE=1
+     - none recorded
+     - 47.1
+   * - handover
+     - slow CL 100 pF 1.5 mA RANGE=1
+     - none recorded
+     - 47.8
+   * - handover
+     - slow CL 100 pF 2 mA RANGE=1
+     - none recorded
+     - 48.8
+   * - handover
+     - slow CL 100 pF 5 mA RANGE=1
+     - none recorded
+     - 58.4
+   * - handover
+     - slow CL 100 pF 10 mA RANGE=1
+     - none recorded
+     - 68.2
+   * - handover
+     - fast CL 0 0.25 mA RANGE=1
+     - 52.0
+     - 52.0
+   * - handover
+     - fast CL 0 1 mA RANGE=1
+     - 88.0
+     - 87.3
+   * - handover
+     - fast CL 0 1.5 mA RANGE=1
+     - 88.4
+     - 87.8
+   * - handover
+     - fast CL 0 2 mA RANGE=1
+     - 88.4
+     - 87.8
+   * - handover
+     - fast CL 0 5 mA RANGE=1
+     - 75.6
+     - 73.6
+   * - handover
+     - fast CL 0 10 mA RANGE=1
+     - 75.6
+     - 73.0
+   * - handover
+     - fast CL 30 pF 0.25 mA RANGE=1
+     - 63.8
+     - 63.4
+   * - handover
+     - fast CL 30 pF 1 mA RANGE=1
+     - 87.5
+     - 86.8
+   * - handover
+     - fast CL 30 pF 1.5 mA RANGE=1
+     - 88.0
+     - 87.4
+   * - handover
+     - fast CL 30 pF 2 mA RANGE=1
+     - 82.8
+     - 81.4
+   * - handover
+     - fast CL 30 pF 5 mA RANGE=1
+     - 71.7
+     - 69.9
+   * - handover
+     - fast CL 30 pF 10 mA RANGE=1
+     - 73.0
+     - 70.4
+   * - handover
+     - fast CL 100 pF 0.25 mA RANGE=1
+     - 75.8
+     - 75.0
+   * - handover
+     - fast CL 100 pF 1 mA RANGE=1
+     - 86.0
+     - 85.3
+   * - handover
+     - fast CL 100 pF 1.5 mA RANGE=1
+     - 76.7
+     - 75.9
+   * - handover
+     - fast CL 100 pF 2 mA RANGE=1
+     - 71.0
+     - 70.1
+   * - handover
+     - fast CL 100 pF 5 mA RANGE=1
+     - 65.1
+     - 63.6
+   * - handover
+     - fast CL 100 pF 10 mA RANGE=1
+     - 68.3
+     - 65.9
+
 
 Testbenches
 -----------

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes build/netlist/CELL.spice for every schematic in xschem/, one xschem run at a time.
+# Writes build/netlist/CELL.spice for every schematic in xschem/, one xschem run at a time, and
+# build/netlist/didcot_core.spice from the core's leaves and spice/didcot_core.spice.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build netlist]
@@ -33,3 +34,18 @@ foreach schematic $schematics {
     }
     puts "netlist $cell"
 }
+
+# the core: its three leaves and its own level, in one file for LVS and simulation
+set core [file join $out didcot_core.spice]
+set handle [open $core w]
+puts $handle "* didcot_core, written by scripts/netlist.tcl from the netlists of its leaves and spice/didcot_core.spice"
+foreach cell {didcot_error_amp didcot_push_pull didcot_atps} {
+    set source [open [file join $out $cell.spice]]
+    puts $handle [read $source]
+    close $source
+}
+set source [open [file join $root spice didcot_core.spice]]
+puts $handle [read $source]
+close $source
+close $handle
+puts "netlist didcot_core"

@@ -23,12 +23,12 @@ C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -170 0 1 {name=l8 lab=IBIAS}
 T {only pulls a gate} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MREF l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MREF1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=DOWN}
-T {4 uA, twice one input at balance} 440 -150 0 0 0.2 0.2 {}
+T {4 uA, twice one input at balance; four units of the diode} 440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSWITCH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=EN}
 C {lab_pin.sym} 20 170 0 1 {name=l14 lab=SOURCE}
@@ -247,10 +247,10 @@ C {lab_pin.sym} 4620 1100 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 4620 1130 0 1 {name=l178 lab=VSS}
 T {boost pull-down, 48 times in 24, conducts above about 1.2 mA} 0 1160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CBOOST model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CBOOST model=cap_cmim w=22.2u l=22.2u m=4 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l179 lab=BOOST}
 C {lab_pin.sym} 600 830 0 0 {name=l180 lab=PLATE}
-T {3 pF keeps the boost out of the loop band at RANGE=0} 630 790 0 0 0.2 0.2 {}
+T {3 pF keeps the boost out of the loop band at RANGE=0; four units, as a MIM plate is at most 30 um} 630 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MPLATE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 800 0 0 {name=l181 lab=ECONOMY}
 C {lab_pin.sym} 820 770 0 1 {name=l182 lab=PLATE}
@@ -285,3 +285,18 @@ C {lab_pin.sym} 1620 970 0 1 {name=l202 lab=SOURCE}
 C {lab_pin.sym} 1620 1000 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1620 1030 0 1 {name=l204 lab=VSS}
 T {grounds the input sources while EN is low; floating, they let the UP diode charge BOOST and turn the slave on} 1600 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MREF2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -200 0 0 {name=l404 lab=IBIAS}
+C {lab_pin.sym} 2220 -230 0 1 {name=l405 lab=VIN}
+C {lab_pin.sym} 2220 -200 0 1 {name=l406 lab=VIN}
+C {lab_pin.sym} 2220 -170 0 1 {name=l407 lab=DOWN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MREF3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -200 0 0 {name=l408 lab=IBIAS}
+C {lab_pin.sym} 2420 -230 0 1 {name=l409 lab=VIN}
+C {lab_pin.sym} 2420 -200 0 1 {name=l410 lab=VIN}
+C {lab_pin.sym} 2420 -170 0 1 {name=l411 lab=DOWN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MREF4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -200 0 0 {name=l412 lab=IBIAS}
+C {lab_pin.sym} 2620 -230 0 1 {name=l413 lab=VIN}
+C {lab_pin.sym} 2620 -200 0 1 {name=l414 lab=VIN}
+C {lab_pin.sym} 2620 -170 0 1 {name=l415 lab=DOWN}

@@ -1,6 +1,6 @@
 # didcot-rail
 
-didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). This release compensates the loop for every load and rail capacitance and closes the corners and mismatch on the schematic. The core is not drawn yet.
+didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). The core (error amplifier, push-pull stage, ATPS and the capacitors Cm and Cmaster) is drawn in Magic, and the stability and load-step rows, with every other row of the regulator, are simulated on its extracted netlist. The bias and the pass cell are not drawn yet and are simulated from their schematics.
 
 ```
  VREF -(RC)-> INN +-----------+ EA_OUT  +-----------+ GATE_SLAVE  +------------+ SLAVE_OUT
@@ -12,13 +12,25 @@ didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 fo
                                    |    | COMPARE   |      |      +------------+    |
                                    |    | gate caps |      +---- Cmaster 2 pF ------+
                                    |    +-----------+                               |
-                                   +---------------- Cm 8.1 pF ---------------------+
+                                   +---------------- Cm 7.2 pF ---------------------+
  SENSE --> rppd divider, 4 units over 5 --> FB        bias (beta multiplier) --> IBIAS_EA, IBIAS_PP, IBIAS_ATPS
 ```
 
 Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode-connected PMOS at GATE_SLAVE, a 1:80 replica of the slave, lowers the push-pull gain as the load rises. COMPARE, the ATPS's internal node, is loaded by twelve NMOS gate capacitors that are small while the master is off and large once it conducts, so the master path is slow in small signal and fast in a load step. The boost branch of the push-pull stage has a 3 pF capacitor that is switched in at RANGE=0 only.
 
-The core is not drawn yet. Its capacitor plates, summed from the widths and lengths in the schematics, take 36,884 um2 of MIM: Cint 26,934, Cm 5,402, the boost capacitor 1,998, Cmaster 1,332 and the feedback divider's feed-forward capacitor 1,218. The twelve MOS capacitors on COMPARE add 1,200 um2 of gate. That is about 38,100 um2 of the 0.06 mm2 macro area in the architecture's Budgets, before spacing, the pass devices, the amplifiers and the bias; the drawn area comes with the drawn core.
+## Layout
+
+![didcot_core layout](doc/didcot_core_layout.png)
+
+The drawn core measures 25,494 um2 (signoff's area of didcot_core) against the about 0.03 mm2 of the architecture's Budgets. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) and Cmaster (four of 18.1 um) lie above the channel, bottom plates on VOUT and top plates on EA_OUT and GATE_MASTER.
+
+The error amplifier's input pair is a cross-quad of 11-finger halves with a dummy finger at both ends of each row. The mirrors that set the stage ratios are drawn from identical units with the diode in the middle or interdigitated: the push-pull stage's pull-up and pull-down mirrors (two units, diode, two units), its boost pull-down (twelve units, diode, twelve units) and its reference row (the boost reference, four reference units and the diode, all 2u/2u), and the ATPS's pull-down mirror (four units, diode, four units) and its PMOS mirror from IBIAS. Every NMOS row has its own substrate tie, and the n-wells are tied to VIN. The picture is made by `make layout-png` (KLayout's Python module) and is generated.
+
+The macro's estimated wire loads on GATE_SLAVE, GATE_MASTER, FB and VOUT stand for the routes from the core to the pass cell and stay; none stood for wiring inside the core, which now comes from the extraction.
+
+The core's SPICE level has two more ports than the architecture's table: EA_OUT (the error amplifier's output and Cm) and DRIVE (the inputs of the push-pull stage and the ATPS). The macro ties them. The layout keeps them apart, so the loop-gain bench can break every loop at one wire on the extracted core as it does on the schematic.
+
+The capacitor plates of the whole macro, summed from the schematics, take 36,158 um2 of MIM: Cint 26,934, Cm 4,724, the boost capacitor 1,971, Cmaster 1,310 and the feedback divider's feed-forward capacitor 1,218 (Cm, the boost capacitor and Cmaster are now in units no wider than 30 um). The pass cell and the bias are not drawn yet.
 
 ## Pins
 
@@ -36,10 +48,10 @@ The core is not drawn yet. Its capacitor plates, summed from the widths and leng
 
 Two commands serve a new user:
 
-- `make sim` writes the leaf netlists from the xschem schematics, compiles the testbenches' step-bound instrument and runs the function testbench at the typical corner.
+- `make sim` writes the leaf netlists from the xschem schematics, draws the core (`make layout`, build/layout/didcot_core.gds), compiles the testbenches' step-bound instrument and runs the function testbench at the typical corner.
 - `make test` does the same, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and then the project's own tests, which end with a line `N passed, N failed`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI.
+The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI.
 
 ## Testbenches
 
@@ -55,45 +67,45 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-Every figure below comes from the schematic netlists simulated by `signoff run signoff/didcot_rail.toml -j 2` on commit ffd4797 under `taskset -c 0,1`, with no layout extracted. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. Later commits change only the documents, the pending list, the unity-gain frequency that the margin script prints beside each probe, which no row reads, and the form of the margin script and the test runner (016c67f; a `signoff sim` of loop_gain at typical after it read the same 53.61, 53.311 and 50.369 deg). The typical column gives the worst value at the typical process corner (1.2 V) at -20 C and 85 C, or at 27 C where the row names no temperature. The next column is the worst over every corner, with the point that set it. Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
+The extracted column comes from `signoff run signoff/didcot_rail.toml -j 6` under `taskset -c 0-5`, on the circuit of this release, with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. The schematic column is the previous release's run (commit ffd4797, `signoff run signoff/didcot_rail.toml -j 2`), whose circuit had the push-pull reference as one 8u finger and Cm at 8.1 pF in one plate. The design notes give the phase margin of every point on both netlists of this release. Each figure is the worst over every corner with the point that set it; the typical column of the extracted run gives the worst at the typical process corner (1.2 V). Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
 
-| Row | Limit | Typical | Every corner, and where | Status |
-|---|---|---|---|---|
-| phase_margin_full | at least 45 deg | 53.6 deg, inner probe (0 mA, CL 0, -20 C) | 45.2 deg, inner probe (slow, 0.5 mA, 100 pF, -20 C) | met |
-| phase_margin_economy | at least 45 deg | 53.3 deg, inner probe (0 mA, CL 0, -20 C) | 50.9 deg, inner probe (fast, 0 mA, CL 0, -20 C) | met |
-| load_step_undershoot | at most 200 mV | 102.6 mV | 102.6 mV (typical, -20 C) | met |
-| load_step_overshoot | at most 200 mV | 48.3 mV | 52.1 mV (slow, 85 C) | met |
-| output_noise | at most 200 uVrms | 119.9 uVrms | 132.1 uVrms (slow, RANGE=0, 100 pF, 85 C) | met |
-| output_noise_stretch | at most 120 uVrms | 119.9 uVrms | 132.1 uVrms | missed (stretch, gates nothing) |
-| psr | at most -20 dB | -36.9 dB | -31.8 dB (slow, 100 pF, 85 C) | met |
-| psr_stretch | at most -28 dB | -36.9 dB | -31.8 dB | met (stretch) |
-| load_regulation | at most 0.3 mV/mA | 0.121 mV/mA | 0.135 mV/mA (slow, 85 C) | met |
-| vout | 0.864 to 0.936 V | 0.8988 to 0.9013 V | 0.8977 to 0.9018 V | met |
-| vout_full_load | 0.864 to 0.936 V | 0.8990 to 0.8991 V | 0.8984 to 0.8995 V | met |
-| vout_mismatch | 0.864 to 0.936 V | 0.8984 to 0.9039 V, fixed-seed samples | typical only | met |
-| iq_economy | at most 40 uA | 34.96 uA | typical only | met |
-| iq_full | at most 80 uA | 42.12 uA | typical only | met |
-| function_typical | at most 36 mV | 1.31 mV | typical only | met |
-| function_corners | at most 36 mV | 1.32 mV | 2.31 mV (slow, CL 0, -20 C) | met |
-| startup_enable | at most 50 us | 1.83 us | 2.58 us (slow, CL 0, -20 C) | met |
-| startup_supply_ramp | 0.864 to 0.936 V | 0.9004 to 0.9007 V | 0.9004 to 0.9010 V | met |
-| model_undershoot_error | at most 25 % | no model yet | | open |
-| startup_peak (project) | at most 0.936 V | 0.9198 V | 0.9249 V (fast, 85 C) | met |
-| startup_floor (project) | at least -50 mV | -0.06 mV | -0.86 mV (slow, 85 C) | met |
-| handover (project) | 0.25 to 1 mA | 0.150 to 0.297 mA | 0.058 (slow, -20 C) to 0.482 mA | open |
-| shutdown_peak (project) | at most 0.936 V | 0.9014 V | 0.9020 V (fast, 85 C) | met |
-| phase_margin_handover (project) | at least 45 deg | 50.4 deg, inner probe (1.5 mA, 100 pF) | 45.3 deg, inner probe (slow, 1 mA, 100 pF) | met |
-| function_ripple (project) | at most 2 mV | 0.145 mV | 0.145 mV | met |
-| ringing_full (project) | at most 2 mV | 1.379 mV | 1.998 mV (fast, 0 mA, 100 pF, 85 C) | met |
-| ringing_economy (project) | at most 2 mV | 1.445 mV | 1.797 mV (slow, 0 mA, 100 pF, 85 C) | met |
+| Row | Limit | Schematic, ffd4797 | Extracted, typical | Extracted, every corner, and where | Status |
+|---|---|---|---|---|---|
+| phase_margin_full | at least 45 deg | 45.2 deg | 52.8 deg, inner probe (0 mA, CL 0, -20 C) | 47.7 deg, inner probe (slow, 0.5 mA, 100 pF, -20 C) | met |
+| phase_margin_economy | at least 45 deg | 50.9 deg | 52.6 deg, inner probe (0 mA, CL 0, -20 C) | 50.6 deg, inner probe (fast, 0 mA, CL 0, -20 C) | met |
+| load_step_undershoot | at most 200 mV | 102.6 mV | 171.6 mV | 171.6 mV (typical, -20 C) | met |
+| load_step_overshoot | at most 200 mV | 52.1 mV | 40.9 mV | 51.7 mV (slow, 85 C) | met |
+| output_noise | at most 200 uVrms | 132.1 uVrms | 122.5 uVrms | 132.3 uVrms (slow, RANGE=0, 1 mA, 100 pF, 85 C) | met |
+| output_noise_stretch | at most 120 uVrms | 132.1 uVrms | 122.5 uVrms | 132.3 uVrms | missed (stretch, gates nothing) |
+| psr | at most -20 dB | -31.8 dB | -37.8 dB | -32.7 dB (slow, 10 mA, 100 pF, 85 C) | met |
+| psr_stretch | at most -28 dB | -31.8 dB | -37.8 dB | -32.7 dB | met (stretch) |
+| load_regulation | at most 0.3 mV/mA | 0.135 mV/mA | 0.132 mV/mA | 0.144 mV/mA (slow, 85 C) | met |
+| vout | 0.864 to 0.936 V | 0.8977 to 0.9018 V | 0.8988 to 0.9015 V | 0.8978 to 0.9021 V | met |
+| vout_full_load | 0.864 to 0.936 V | 0.8984 to 0.8995 V | 0.8990 to 0.8991 V | 0.8984 to 0.8995 V | met |
+| vout_mismatch | 0.864 to 0.936 V | 0.8984 to 0.9039 V | 0.8984 to 0.9052 V, fixed-seed samples | typical only | met |
+| iq_economy | at most 40 uA | 34.96 uA | 36.13 uA | typical only | met |
+| iq_full | at most 80 uA | 42.12 uA | 43.11 uA | typical only | met |
+| function_typical | at most 36 mV | 1.31 mV | 1.26 mV | typical only | met |
+| function_corners | at most 36 mV | 2.31 mV | 1.40 mV | 2.22 mV (slow, CL 0, -20 C) | met |
+| startup_enable | at most 50 us | 2.58 us | 1.64 us | 2.33 us (slow, CL 0, -20 C) | met |
+| startup_supply_ramp | 0.864 to 0.936 V | 0.9004 to 0.9010 V | 0.9004 to 0.9007 V | 0.9004 to 0.9010 V | met |
+| model_undershoot_error | at most 25 % | no model yet | no model yet | | open |
+| startup_peak (project) | at most 0.936 V | 0.9249 V | 0.9238 V | 0.9294 V (fast, RANGE=0, 1 mA, -20 C) | met |
+| startup_floor (project) | at least -50 mV | -0.86 mV | -0.09 mV | -1.01 mV (slow, RANGE=1, 85 C) | met |
+| handover (project) | 0.25 to 1 mA | 0.058 to 0.482 mA | 0.225 to 0.402 mA | 0.113 (slow, -20 C) to 0.662 mA (fast, 85 C) | open |
+| shutdown_peak (project) | at most 0.936 V | 0.9020 V | 0.9016 V | 0.9021 V (fast, CL 0, 85 C) | met |
+| phase_margin_handover (project) | at least 45 deg | 45.3 deg | 51.2 deg, inner probe (1.5 mA, 100 pF) | 47.1 deg, inner probe (slow, 1 mA, 100 pF) | met |
+| function_ripple (project) | at most 2 mV | 0.145 mV | 0.150 mV | 0.150 mV (typical, 100 pF, -20 C) | met |
+| ringing_full (project) | at most 2 mV | 1.998 mV | 1.333 mV | 1.926 mV (fast, 0 mA, 100 pF, 85 C) | met |
+| ringing_economy (project) | at most 2 mV | 1.797 mV | 1.386 mV | 1.841 mV (slow, 0 mA, 100 pF, 85 C) | met |
 
-The sense probe's own margin is at least 59.9 degrees at every point of the run (fast, RANGE=1, 0 mA, 100 pF, 85 C), so the inner probe sets every phase-margin figure above. The ringing rows read the residue of a 20 uA kick 300 to 500 ns after it ends; at the two worst points (no load, 100 pF, 85 C) VOUT is highest at the start of that window and lowest at its end, so the figure is a slow swing of the settling loop and not a ring inside the window. ringing_full is met with 2 uV to spare. Outside this run, `make crossings` on commit ffd4797 met every row it reads at the supply and passive crossings, with 47.0 degrees the lowest margin; the design notes give its figures.
+The sense probe's own margin is at least 56.1 degrees at every point of the extracted run (fast, RANGE=1, 0 mA, 100 pF, 85 C), so the inner probe sets every phase-margin figure above. The ringing rows read the residue of a 20 uA kick 300 to 500 ns after it ends; in a run at the worst point with nine Cm units, VOUT fell through the whole window from a 5 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), reads 45.7 dB at worst (typical, 85 C) on the extracted core in `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed, 747.7 fF of extracted wiring capacitance and both layout faults caught. `make crossings` was not rerun on the drawn core; its last run (ffd4797, schematic) is in the design notes.
 
 The loop-gain bench reads the loop at two places. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path, without the right-half-plane pair that a break at the pass drains reads with SENSE closed. The local loops (the boost mirror, the ATPS's own loop, Cint and the tracking diode) stay closed at both. Phase is unwrapped and -180 degree crossings are counted net; a probe whose gain is still 1 or more at 1 GHz gives no margin. Each phase-margin figure in the table is the worse of the two probes, and the table names the probe that set it. A single break at DRIVE with SENSE closed, which no row uses, reads less at one point; signoff/pending lists it as drive_break_margin.
 
 ## Sign-off cost
 
-The whole `signoff run` of the Results, on commit ffd4797 under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The figures of this section come from the previous release's run. This release's `signoff run signoff/didcot_rail.toml -j 6` took 1,429 s for its spec check on six cores; its CPU time was not measured. The run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
@@ -120,9 +132,10 @@ The project's own tests cover the measurements that the testbenches make (known 
 | xschem/ | the five leaf cells |
 | spice/ | the two SPICE levels, didcot_core and didcot_rail |
 | benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/ and the step-bound instrument under instruments/ |
-| scripts/ | netlisting and the loop-margin script (Tcl) |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the Magic scripts of the core and its three blocks, and their shared drawing procedures |
+| scripts/ | netlisting, the loop-margin script (Tcl) and the layout picture (Python, KLayout) |
+| signoff/ | the locked limits, the two configurations (the regulator and the drawn core) and the pending list |
 | tests/ | measurement cases, Tcl unit tests and planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the layout picture |
 
 The references are "A Fully Integrated Low-Dropout Regulator with Improved Load Regulation and Transient Responses" (Micromachines 13, 2022), Sections 2.2 to 2.4, for the ATPS and the master-slave pass pair, and "Design of High-Robustness LDO Regulator With Floating SCR Based ESD Protection Circuit Using High Gain Buffer" (IEEE Access, 2024) for load-transient figures of merit.
