@@ -15,9 +15,9 @@ set nets {
     didcot_atps {VIN VIN VSS VSS IN DRIVE OUT GATE_MASTER IBIAS IBIAS_ATPS EN EN RANGE RANGE}
 }
 
-# Channel tracks, bottom to top. GATE_SLAVE is the node that wiring hurts most: 10 fF to DRIVE
-# across the push-pull stage cost 8 degrees of margin, so it stays short and VSS lies between it
-# and the other gates.
+# Channel tracks, bottom to top. GATE_SLAVE is the node that wiring hurts most: 44 fF on a
+# full-width track, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of margin,
+# so it stays short and VSS lies between it and the other gates.
 set tracks {GATE_SLAVE VSS DRIVE EA_OUT VIN GATE_MASTER EN RANGE IBIAS_PP IBIAS_EA IBIAS_ATPS FB VREF VOUT}
 set right_pins {GATE_MASTER}
 
