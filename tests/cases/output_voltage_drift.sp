@@ -7,12 +7,9 @@ vvin VIN 0 dc {vdd}
 rq VIN 0 10k
 vsource VOUT 0 pwl(0 0.9 5u 0.89)
 
-* inner nets at the depth of the real levels
-.subckt amplifier_standin gnd
-vtail tail gnd 1.0
-.ends
+* inner nets at the depth of the real levels, the core flat as extracted
 .subckt core_standin gnd
-xea gnd amplifier_standin
+vtail xea_tail gnd 1.0
 .ends
 .subckt body_standin gnd
 xcore gnd core_standin

@@ -8,12 +8,9 @@ vvin VIN 0 dc {vdd}
 rq VIN 0 10k
 vsource VOUT 0 pwl(0 0.9 4.8u 0.9 4.825u 0.9015 4.875u 0.8985 4.925u 0.9015 4.975u 0.8985 5u 0.9)
 
-* inner nets at the depth of the real levels
-.subckt amplifier_standin gnd
-vtail tail gnd 1.0
-.ends
+* inner nets at the depth of the real levels, the core flat as extracted
 .subckt core_standin gnd
-xea gnd amplifier_standin
+vtail xea_tail gnd 1.0
 .ends
 .subckt body_standin gnd
 xcore gnd core_standin
