@@ -356,6 +356,14 @@ Substrate ties for the layout faults
    capacitors carries a 0.4 um metal1 rail 0.31 um from the first row's gate
    strap, which the other fault narrows to 0.2 um (M1.e).
 
+The amplifier's tail in the extracted core
+   The output-voltage deck prints the amplifier's tail voltage, which it read
+   as xdut.xbody.xcore.xea.tail. The extracted core is flat and names that
+   net xea_tail, so every output_voltage run stopped on an unknown vector.
+   The deck now reads xcore.xea_tail, and the stand-ins of its test cases
+   give the tail at that flat name; the first CI run after the change failed
+   three of those cases until they did.
+
 Schematic and extracted phase margins
    The table gives every phase-margin point of the release. The extracted
    column comes from ``signoff run signoff/didcot_rail.toml -j 6`` on the
