@@ -8,23 +8,10 @@ proc atps_device {inst type w l nf left bottom {flip 0}} {
     return [mos $inst $type $w $l $nf $x $y $flip]
 }
 
-proc atps_col {dev k} {
-    return [lindex [dict get $dev cols] $k]
-}
-
-proc atps_finger {dev k} {
-    return [lindex [dict get $dev fingers] $k]
-}
-
-proc atps_head {dev} {
-    lassign [dict get $dev head] lo hi
-    return [expr {($lo + $hi) / 2.0}]
-}
-
 # column metal1 carried to a tie or a strap at y; a short column's metal2 goes along for its area
 proc atps_tie {dev k y} {
     lassign [dict get $dev col] lo hi
-    set x [atps_col $dev $k]
+    set x [column $dev $k]
     vwire metal1 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}]
     if {$hi - $lo < 0.7} {
         vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
@@ -34,7 +21,7 @@ proc atps_tie {dev k y} {
 # column metal2 carried to a track at y, with the via2 there
 proc atps_drop {dev k y} {
     lassign [dict get $dev col] lo hi
-    set x [atps_col $dev $k]
+    set x [column $dev $k]
     vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
     via via2 $x $y
 }
@@ -42,7 +29,7 @@ proc atps_drop {dev k y} {
 # gate contact of one finger joined by metal1 to x
 proc atps_gate {dev k x} {
     lassign [dict get $dev head] lo hi
-    set f [atps_finger $dev $k]
+    set f [finger $dev $k]
     rect metal1 [expr {min($x, $f - 0.08)}] [expr {$lo - 0.02}] [expr {max($x, $f + 0.08)}] \
         [expr {$hi + 0.02}]
 }
@@ -153,14 +140,14 @@ proc atps_draw {} {
     lassign [dict get $diodes head] lo hi
     rect metal1 26.15 [expr {$lo - 0.02}] 30.53 [expr {$hi + 0.02}]
     for {set k 0} {$k <= 8} {incr k 2} {
-        atps_tie $diodes $k [atps_head $diodes]
+        atps_tie $diodes $k [headline $diodes]
         atps_drop $diodes $k $track_out
     }
     atps_drop $off 1 $track_out
     atps_drop $enable 0 $track_ibias
-    atps_gate $enable 0 [atps_finger $off 0]
-    via via1 23.84 [atps_head $off]
-    vwire metal2 23.84 [atps_head $off] $track_on 0.2
+    atps_gate $enable 0 [finger $off 0]
+    via via1 23.84 [headline $off]
+    vwire metal2 23.84 [headline $off] $track_on 0.2
     via via2 23.84 $track_on
 
     # nand and inverter
@@ -173,31 +160,31 @@ proc atps_draw {} {
     atps_drop $nandp 0 $track_off
     atps_drop $nandp 2 $track_off
     atps_drop $nandn 2 $track_off
-    vwire metal2 [atps_col $nandn 1] 24.9 [lindex [dict get $nandn col] 1] 0.2
+    vwire metal2 [column $nandn 1] 24.9 [lindex [dict get $nandn col] 1] 0.2
     atps_drop $clamp 0 $track_compare
     atps_drop $switch 1 $track_source
 
     atps_gate $inverterp 0 31.03
-    via via1 31.03 [atps_head $inverterp]
-    vwire metal2 31.03 [atps_head $inverterp] $track_off 0.2
+    via via1 31.03 [headline $inverterp]
+    vwire metal2 31.03 [headline $inverterp] $track_off 0.2
     via via2 31.03 $track_off
 
-    atps_gate $invertern 0 [atps_finger $clamp 0]
-    via via1 39.29 [atps_head $clamp]
-    vwire metal2 39.29 [atps_head $clamp] $track_off 0.2
+    atps_gate $invertern 0 [finger $clamp 0]
+    via via1 39.29 [headline $clamp]
+    vwire metal2 39.29 [headline $clamp] $track_off 0.2
     via via2 39.29 $track_off
 
     atps_gate $nandp 0 32.84
-    via via1 32.84 [atps_head $nandp]
-    vwire metal2 32.84 [atps_head $nandp] $track_enable 0.2
+    via via1 32.84 [headline $nandp]
+    vwire metal2 32.84 [headline $nandp] $track_enable 0.2
     via via2 32.84 $track_enable
     atps_gate $nandn 1 37.48
-    via via1 37.48 [atps_head $nandn]
-    vwire metal2 37.48 [atps_head $nandn] $track_enable 0.2
+    via via1 37.48 [headline $nandn]
+    vwire metal2 37.48 [headline $nandn] $track_enable 0.2
     via via2 37.48 $track_enable
 
-    atps_gate $nandp 1 [atps_finger $nandn 0]
-    stack 1 4 35.16 [atps_head $nandn]
+    atps_gate $nandp 1 [finger $nandn 0]
+    stack 1 4 35.16 [headline $nandn]
 
     atps_gate $switch 0 41.1
     stack 1 3 41.1 $track_on
@@ -206,7 +193,7 @@ proc atps_draw {} {
     lassign [dict get $downleft head] lo hi
     rect metal1 [lindex [dict get $downleft gate] 0] [expr {$lo - 0.02}] \
         [lindex [dict get $downright gate] 1] [expr {$hi + 0.02}]
-    atps_tie $downdiode 0 [atps_head $downleft]
+    atps_tie $downdiode 0 [headline $downleft]
     atps_tie $downdiode 1 $vss_rail
     foreach dev [list $downleft $downright] {
         foreach k {1 3} {
@@ -216,11 +203,11 @@ proc atps_draw {} {
             atps_drop $dev $k $track_down
         }
     }
-    set link [atps_col $downdiode 0]
+    set link [column $downdiode 0]
     foreach dev $caps {
-        via via1 $link [atps_head $dev]
+        via via1 $link [headline $dev]
     }
-    vwire metal2 $link [atps_head [lindex $caps 0]] $track_compare 0.2
+    vwire metal2 $link [headline [lindex $caps 0]] $track_compare 0.2
 
     # input wiring
     foreach k {0 2 4} {
@@ -230,19 +217,19 @@ proc atps_draw {} {
         atps_drop $input $k $track_source
     }
     gatestrap $input
-    set inlink [expr {round([atps_finger $input 2] * 1000) / 1000.0}]
-    vwire metal1 $inlink [atps_head $input] 31.2
+    set inlink [expr {round([finger $input 2] * 1000) / 1000.0}]
+    vwire metal1 $inlink [headline $input] 31.2
     stack 1 4 $inlink 31.2
 
     # tracks
-    hwire metal3 $track_ibias [atps_col $bias 0] [atps_col $enable 0]
+    hwire metal3 $track_ibias [column $bias 0] [column $enable 0]
     hwire metal3 $track_on 23.84 41.1
     hwire metal3 $track_off 31.03 39.29
-    hwire metal3 $track_compare [atps_col $thresholdleft 0] [atps_col $input 4]
-    hwire metal3 $track_source [atps_col $switch 1] [atps_col $input 3]
+    hwire metal3 $track_compare [column $thresholdleft 0] [column $input 4]
+    hwire metal3 $track_source [column $switch 1] [column $input 3]
     hwire metal3 $track_enable 32.84 37.48
-    hwire metal3 $track_out [atps_col $keepleft 0] 45.7
-    hwire metal3 $track_down [atps_col $downleft 0] [atps_col $downright 4]
+    hwire metal3 $track_out [column $keepleft 0] 45.7
+    hwire metal3 $track_down [column $downleft 0] [column $downright 4]
 
     # pins
     stack 1 4 5.0 $vin_high
@@ -254,7 +241,7 @@ proc atps_draw {} {
     via via3 33.2 $track_enable
     vwire metal4 33.2 $track_enable $top 0.36
     pin EN metal4 33.2 $top
-    vwire metal4 35.16 [atps_head $nandn] $top 0.36
+    vwire metal4 35.16 [headline $nandn] $top 0.36
     pin RANGE metal4 35.16 $top
     via via3 45.7 $track_down
     via via3 45.7 $track_out

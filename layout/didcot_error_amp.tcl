@@ -14,19 +14,6 @@ proc amp_gate_via {dev x} {
     return $y
 }
 
-proc amp_col {dev k} {
-    lindex [dict get $dev cols] $k
-}
-
-proc amp_finger {dev k} {
-    lindex [dict get $dev fingers] $k
-}
-
-proc amp_head {dev} {
-    lassign [dict get $dev head] lo hi
-    expr {($lo + $hi) / 2.0}
-}
-
 # one half of the input pair: eleven fingers and one dummy finger on the outer end
 proc amp_pair_half {dev side bus} {
     lassign [dict get $dev col] clo chi
@@ -36,9 +23,9 @@ proc amp_pair_half {dev side bus} {
     for {set k 0} {$k <= 12} {incr k} {
         set outer [expr {($side eq "left" && $k == 0) || ($side eq "right" && $k == 12)}]
         if {$outer || $k % 2 == 1} {
-            via via2 [amp_col $dev $k] [dict get $bus TAIL]
+            via via2 [column $dev $k] [dict get $bus TAIL]
         } else {
-            via via2 [amp_col $dev $k] [dict get $bus drain]
+            via via2 [column $dev $k] [dict get $bus drain]
         }
     }
 
@@ -46,18 +33,18 @@ proc amp_pair_half {dev side bus} {
         set first 1
         set last 11
         set dummy 0
-        set outer_x [amp_col $dev 0]
+        set outer_x [column $dev 0]
         set x1 0.71
-        set x2 [expr {[amp_finger $dev 0] + 0.3}]
+        set x2 [expr {[finger $dev 0] + 0.3}]
     } else {
         set first 0
         set last 10
         set dummy 11
-        set outer_x [amp_col $dev 12]
-        set x1 [expr {[amp_finger $dev 11] - 0.3}]
+        set outer_x [column $dev 12]
+        set x1 [expr {[finger $dev 11] - 0.3}]
         set x2 36.61
     }
-    gatestrap $dev [expr {[amp_finger $dev $first] - 0.5}] [expr {[amp_finger $dev $last] + 0.5}]
+    gatestrap $dev [expr {[finger $dev $first] - 0.5}] [expr {[finger $dev $last] + 0.5}]
 
     # dummy gate to the outer column and the side tie
     rect metal1 $x1 [expr {$hlo - 0.02}] $x2 [expr {$hhi + 0.02}]
@@ -70,12 +57,12 @@ proc amp_pair_half {dev side bus} {
 
 # gate stubs of one pair half down or up to its channel line
 proc amp_pair_gate {dev side positions line} {
-    set y [amp_head $dev]
+    set y [headline $dev]
     foreach p $positions {
         if {$side eq "left"} {
-            set x [amp_finger $dev [expr {$p + 1}]]
+            set x [finger $dev [expr {$p + 1}]]
         } else {
-            set x [amp_finger $dev $p]
+            set x [finger $dev $p]
         }
         via via1 $x $y
         vwire metal2 $x $y $line 0.3
@@ -111,47 +98,47 @@ proc amp_draw {} {
     lassign [dict get $mirror col] clo chi
     gatestrap $mirror
     foreach k {1 3} {
-        vwire metal1 [amp_col $mirror $k] 0.52 [expr {$clo + 0.2}]
+        vwire metal1 [column $mirror $k] 0.52 [expr {$clo + 0.2}]
     }
-    set x [amp_col $mirror 2]
-    vwire metal1 $x [expr {$chi - 0.1}] [expr {[amp_head $mirror] + 0.1}]
+    set x [column $mirror 2]
+    vwire metal1 $x [expr {$chi - 0.1}] [expr {[headline $mirror] + 0.1}]
     vwire metal2 $x $clo $mirror_line 0.2
     via via2 $x $mirror_line
     foreach k {0 4} {
-        set x [amp_col $mirror $k]
+        set x [column $mirror $k]
         vwire metal2 $x $clo $out_line 0.2
         via via2 $x $out_line
     }
-    hwire metal3 $mirror_line [amp_col $mirror 2] 31.06
-    hwire metal3 $out_line [amp_col $mirror 0] $out_x
+    hwire metal3 $mirror_line [column $mirror 2] 31.06
+    hwire metal3 $out_line [column $mirror 0] $out_x
     via via3 $out_x $out_line
 
     # disable inverter nmos
-    vwire metal1 [amp_col $xm17 0] 0.52 1.3
+    vwire metal1 [column $xm17 0] 0.52 1.3
     lassign [dict get $xm17 head] hlo hhi
     rect metal1 [expr {28.6 - 0.13}] $hlo [expr {28.6 + 0.13}] 2.7
     stack 1 3 28.6 2.7 1
-    set x [amp_col $xm17 1]
+    set x [column $xm17 1]
     vwire metal2 $x 1.29 2.09 0.2
     stack 2 4 $x 2.09
     hwire metal2 2.09 $x 30.1
     vwire metal1 $x 0.95 1.3
-    vwire metal2 [amp_col $xm17 0] 0.7 1.3 0.2
+    vwire metal2 [column $xm17 0] 0.7 1.3 0.2
     vwire metal4 $disable_x 2.09 37.47
 
     # out to mirror reset switch
     amp_gate_via $xm18 30.1
-    stack 2 4 [amp_col $xm18 0] 1.39
-    hwire metal1 1.39 [amp_col $xm18 1] [amp_col $xm15 0]
-    vwire metal2 [amp_col $xm18 1] 0.7 1.4 0.2
+    stack 2 4 [column $xm18 0] 1.39
+    hwire metal1 1.39 [column $xm18 1] [column $xm15 0]
+    vwire metal2 [column $xm18 1] 0.7 1.4 0.2
 
     # input drain to mirror switch
     gatestrap $xm15
     stack 1 4 $en_x 3.59
-    set x [amp_col $xm15 0]
+    set x [column $xm15 0]
     vwire metal2 $x 2.0 $mirror_line 0.2
     via via2 $x $mirror_line
-    set x [amp_col $xm15 1]
+    set x [column $xm15 1]
     stack 2 3 $x 1.6
     hwire metal3 1.6 $x $drain_x
     via via3 $drain_x 1.6
@@ -218,8 +205,8 @@ proc amp_draw {} {
         set cx [expr {7.81 + 3.1 * $i}]
         set unit [mos xm1_$i sg13_lv_pmos 4 2 1 $cx 34.705 1]
         lassign [dict get $unit col] clo chi
-        set drain [amp_col $unit 0]
-        set source [amp_col $unit 1]
+        set drain [column $unit 0]
+        set source [column $unit 1]
         vwire metal1 $source [expr {$chi - 0.1}] $tie_y
         if {$i == 0 || $i == 7} {
             vwire metal1 $drain [expr {$chi - 0.1}] $tie_y
@@ -243,20 +230,20 @@ proc amp_draw {} {
     set en_y 39.35
     foreach dev [list $xm7 $xm14 $xm16] source {1 0 1} {
         lassign [dict get $dev col] clo chi
-        vwire metal1 [amp_col $dev $source] $tie_y [expr {$clo + 0.1}]
-        vwire metal2 [amp_col $dev $source] 37.6 [expr {$clo + 0.1}] 0.2
-        set x [amp_finger $dev 0]
+        vwire metal1 [column $dev $source] $tie_y [expr {$clo + 0.1}]
+        vwire metal2 [column $dev $source] 37.6 [expr {$clo + 0.1}] 0.2
+        set x [finger $dev 0]
         set y [amp_gate_via $dev $x]
         vwire metal2 $x $y $en_y 0.36
     }
     hwire metal2 $en_y 17.55 $en_x
     stack 2 4 $en_x $en_y
-    stack 2 4 [amp_col $xm7 0] 38.39
-    stack 2 4 [amp_col $xm14 1] 38.29
-    vwire metal1 [amp_col $xm14 1] 37.95 38.3
-    vwire metal2 [amp_col $xm14 1] 38.07 38.51 0.36
-    vwire metal1 [amp_col $xm16 0] 37.95 38.3
-    set x [amp_col $xm16 0]
+    stack 2 4 [column $xm7 0] 38.39
+    stack 2 4 [column $xm14 1] 38.29
+    vwire metal1 [column $xm14 1] 37.95 38.3
+    vwire metal2 [column $xm14 1] 38.07 38.51 0.36
+    vwire metal1 [column $xm16 0] 37.95 38.3
+    set x [column $xm16 0]
     vwire metal2 $x $tie_y 38.29 0.2
     via via2 $x $tie_y
     hwire metal3 $tie_y $disable_x $x

@@ -1,15 +1,6 @@
-proc pushpull_col {dev k} {
-    lindex [dict get $dev cols] $k
-}
-
-proc pushpull_gatey {dev} {
-    lassign [dict get $dev head] yb yt
-    expr {($yb + $yt) / 2.0}
-}
-
 # drain column up in metal2 to a metal3 track
 proc pushpull_up {dev k y} {
-    set x [pushpull_col $dev $k]
+    set x [column $dev $k]
     vwire metal2 $x [expr {[lindex [dict get $dev col] 1] - 0.2}] $y 0.2
     via via2 $x $y
 }
@@ -18,20 +9,20 @@ proc pushpull_up {dev k y} {
 proc pushpull_stretch {dev k} {
     lassign [dict get $dev col] cb ct
     if {$ct - $cb < 0.7} {
-        vwire metal2 [pushpull_col $dev $k] [expr {$cb - 0.35}] [expr {$cb + 0.1}] 0.2
+        vwire metal2 [column $dev $k] [expr {$cb - 0.35}] [expr {$cb + 0.1}] 0.2
     }
 }
 
 # source column down in metal1 to its tie
 proc pushpull_down {dev k y} {
-    set x [pushpull_col $dev $k]
+    set x [column $dev $k]
     vwire metal1 $x $y [expr {[lindex [dict get $dev col] 0] + 0.2}]
     pushpull_stretch $dev $k
 }
 
 # diode: drain column up in metal1 to the gate strap
 proc pushpull_diode {dev k} {
-    set x [pushpull_col $dev $k]
+    set x [column $dev $k]
     lassign [dict get $dev head] yb yt
     vwire metal1 $x [expr {[lindex [dict get $dev col] 1] - 0.2}] [expr {$yt + 0.02}]
     pushpull_stretch $dev $k
@@ -39,7 +30,7 @@ proc pushpull_diode {dev k} {
 
 # drain stub meeting a riser at x (default: over the column): via2, metal3 along the track, via3
 proc pushpull_turn {dev k y {x ""}} {
-    set xd [pushpull_col $dev $k]
+    set xd [column $dev $k]
     if {$x eq ""} {set x $xd}
     pushpull_up $dev $k $y
     via via3 $x $y
@@ -76,6 +67,22 @@ proc pushpull_track {y x1 x2} {
 
 proc pushpull_riser {x y1 y2} {
     vwire metal4 $x [expr {min($y1, $y2) - 0.18}] [expr {max($y1, $y2) + 0.18}] 0.36
+}
+
+# Output mirror row: two units, the diode, two units. Unit drains go to the output track, the
+# diode's drain to its input riser along the turn track, sources to the tie.
+proc pushpull_mirror {left diode right out tie turn riser xout} {
+    foreach dev [list $left $right] {
+        pushpull_up $dev 0 $out
+        pushpull_down $dev 1 $tie
+        pushpull_up $dev 2 $out
+    }
+    pushpull_diode $diode 0
+    pushpull_turn $diode 0 $turn $riser
+    pushpull_down $diode 1 $tie
+    gatestrap $left "" [lindex [dict get $right gate] 1]
+    pushpull_track $out [column $left 0] $xout
+    via via3 $xout $out
 }
 
 proc pushpull_draw {} {
@@ -156,12 +163,12 @@ proc pushpull_draw {} {
     }
     pushpull_diode $bdiode 0
     pushpull_down $bdiode 1 $n3tie
-    set yg [pushpull_gatey $boutl]
+    set yg [headline $boutl]
     gatestrap $boutl [expr {$xin - 0.18}] [lindex [dict get $boutr gate] 1]
     stack 1 3 $xin $yg
     hwire metal3 $yg [expr {$xboost - 0.18}] [expr {$xin + 0.18}] 0.36
     stack 3 5 $xboost $yg
-    pushpull_track $n3t1 [pushpull_col $boutl 0] $xout
+    pushpull_track $n3t1 [column $boutl 0] $xout
     via via3 $xout $n3t1
 
     # boost node up to the capacitor top plate
@@ -189,10 +196,10 @@ proc pushpull_draw {} {
     }
     pushpull_up $sourceoff 0 $n2t1
     pushpull_down $sourceoff 1 $n2tie
-    pushpull_track $n2t1 [pushpull_col $boostin 1] [pushpull_col $sourceoff 0]
-    pushpull_track $n2t1 $xboost [pushpull_col $boostin 0]
+    pushpull_track $n2t1 [column $boostin 1] [column $sourceoff 0]
+    pushpull_track $n2t1 $xboost [column $boostin 0]
     via via3 $xboost $n2t1
-    set yg [pushpull_gatey $input]
+    set yg [headline $input]
     gatestrap $boostin [expr {$xin - 0.18}] [lindex [dict get $input gate] 1]
     stack 1 4 $xin $yg
     gatestrap $switch "" [expr {$xen + 0.18}]
@@ -211,35 +218,25 @@ proc pushpull_draw {} {
     pushpull_clear $plate $downl $ddiode $downr $disablen
     pushpull_up $plate 0 $n1t3
     pushpull_down $plate 1 $n1tie
-    pushpull_track $n1t3 $xplate [pushpull_col $plate 0]
+    pushpull_track $n1t3 $xplate [column $plate 0]
     stack 3 5 $xplate $n1t3
     rect metal5 47.3 [expr {$n1t3 - 0.4}] 49.0 [expr {$n1t3 + 0.4}]
-    set yg [pushpull_gatey $plate]
+    set yg [headline $plate]
     gatestrap $plate "" 52.94
     stack 1 3 52.76 $yg
     rect metal3 52.58 $n1t2 52.94 $yg
-    pushpull_track $n1t2 52.76 [pushpull_col $econn 1]
-    foreach dev [list $downl $downr] {
-        pushpull_up $dev 0 $n1t1
-        pushpull_down $dev 1 $n1tie
-        pushpull_up $dev 2 $n1t1
-    }
-    pushpull_diode $ddiode 0
-    pushpull_turn $ddiode 0 $n1t3 [pushpull_col $replica 0]
-    pushpull_down $ddiode 1 $n1tie
-    gatestrap $downl "" [lindex [dict get $downr gate] 1]
-    pushpull_track $n1t1 [pushpull_col $downl 0] $xout
-    via via3 $xout $n1t1
-    set yg [pushpull_gatey $disablen]
+    pushpull_track $n1t2 52.76 [column $econn 1]
+    pushpull_mirror $downl $ddiode $downr $n1t1 $n1tie $n1t3 [column $replica 0] $xout
+    set yg [headline $disablen]
     pushpull_down $disablen 0 $n1tie
     pushpull_up $disablen 1 $n1t3
-    pushpull_track $n1t3 [pushpull_col $disablen 1] $xdisable
+    pushpull_track $n1t3 [column $disablen 1] $xdisable
     via via3 $xdisable $n1t3
     gatestrap $disablen [expr {$xen - 0.18}] ""
     stack 1 4 $xen $yg
     pushpull_down $econn 0 $n1tie
     pushpull_up $econn 1 $n1t2
-    via via3 [pushpull_col $econn 1] $n1t2
+    via via3 [column $econn 1] $n1t2
     gatestrap $econn "" [expr {$xrange + 0.18}]
     stack 1 4 $xrange $yg
 
@@ -259,26 +256,16 @@ proc pushpull_draw {} {
     set disablep [mos xmdisablep sg13_lv_pmos 0.5 0.13 1 70.685 [expr {$y0 + 13.765}]]
     set econp [mos xmeconp sg13_lv_pmos 0.5 0.13 1 71.995 [expr {$y0 + 13.765}]]
     pushpull_clear $upl $udiode $upr $off
-    ntap [expr {[pushpull_col $upl 0] - 1.35}] [expr {$p2tie - 0.22}] 72.1 [expr {$p2tie + 0.22}]
-    foreach dev [list $upl $upr] {
-        pushpull_up $dev 0 $p2t1
-        pushpull_down $dev 1 $p2tie
-        pushpull_up $dev 2 $p2t1
-    }
-    pushpull_diode $udiode 0
-    pushpull_turn $udiode 0 $p2t2 [pushpull_col $input 0]
-    pushpull_down $udiode 1 $p2tie
-    gatestrap $upl "" [lindex [dict get $upr gate] 1]
+    ntap [expr {[column $upl 0] - 1.35}] [expr {$p2tie - 0.22}] 72.1 [expr {$p2tie + 0.22}]
+    pushpull_mirror $upl $udiode $upr $p2t1 $p2tie $p2t2 [column $input 0] $xout
     pushpull_up $off 0 $p2t1
     pushpull_down $off 1 $p2tie
-    pushpull_track $p2t1 [pushpull_col $upl 0] $xout
-    via via3 $xout $p2t1
-    set yg [pushpull_gatey $off]
+    set yg [headline $off]
     gatestrap $off "" [lindex [dict get $disablep gate] 1]
     stack 1 4 $xen $yg
     pushpull_down $disablep 0 $p2tie
     pushpull_up $disablep 1 $p2t2
-    pushpull_track $p2t2 [pushpull_col $disablep 1] $xdisable
+    pushpull_track $p2t2 [column $disablep 1] $xdisable
     via via3 $xdisable $p2t2
     pushpull_down $econp 0 $p2tie
     pushpull_turn $econp 1 $p2t2
@@ -295,28 +282,28 @@ proc pushpull_draw {} {
         pushpull_up $ref $k $p1t1
     }
     pushpull_diode $ref 6
-    gatestrap $ref "" [expr {[pushpull_col $ref 6] + 0.15}]
-    pushpull_track $p1t1 $xboost [pushpull_col $ref 0]
+    gatestrap $ref "" [expr {[column $ref 6] + 0.15}]
+    pushpull_track $p1t1 $xboost [column $ref 0]
     via via3 $xboost $p1t1
-    pushpull_track $p1t1 [pushpull_col $ref 2] [pushpull_col $ref 4]
-    via via3 [pushpull_col $ref 2] $p1t1
+    pushpull_track $p1t1 [column $ref 2] [column $ref 4]
+    via via3 [column $ref 2] $p1t1
     pushpull_up $enable 0 $p1t1
     pushpull_down $enable 1 $p1tie
-    pushpull_track $p1t1 [pushpull_col $ref 6] [pushpull_col $enable 0]
-    via via3 [pushpull_col $ref 6] $p1t1
+    pushpull_track $p1t1 [column $ref 6] [column $enable 0]
+    via via3 [column $ref 6] $p1t1
     gatestrap $enable "" [expr {$xen + 0.18}]
-    stack 1 4 $xen [pushpull_gatey $enable]
+    stack 1 4 $xen [headline $enable]
 
     # internal risers
     pushpull_riser $xboost $n3gate $p1t1
-    pushpull_riser [pushpull_col $replica 0] $n2t2 $p1t1
-    pushpull_riser [pushpull_col $input 0] $n2t2 $p2t2
+    pushpull_riser [column $replica 0] $n2t2 $p1t1
+    pushpull_riser [column $input 0] $n2t2 $p2t2
     pushpull_riser $xdisable $n2gate $p2t2
-    pushpull_riser [pushpull_col $econn 1] $n1t2 $p2t2
+    pushpull_riser [column $econn 1] $n1t2 $p2t2
 
     # ports
     foreach {net x ybottom} [list IN $xin $n2gate VIN $xvin $p2tie \
-                                 IBIAS [pushpull_col $ref 6] $p1t1 EN $xen $n2gate \
+                                 IBIAS [column $ref 6] $p1t1 EN $xen $n2gate \
                                  RANGE $xrange $n1gate OUT $xout $n3t1 VSS $xvss $n3tie] {
         pushpull_riser $x $ybottom $top
         pin $net metal4 $x $top

@@ -130,6 +130,20 @@ proc mos {inst type w l nf x y {flip 0}} {
                 gate [list $gl $gr]]
 }
 
+# a device's source/drain column x, gate finger x and gate contact centre y
+proc column {dev k} {
+    lindex [dict get $dev cols] $k
+}
+
+proc finger {dev k} {
+    lindex [dict get $dev fingers] $k
+}
+
+proc headline {dev} {
+    lassign [dict get $dev head] lo hi
+    expr {($lo + $hi) / 2.0}
+}
+
 # metal1 across every gate contact of a device, from x1 to x2 (defaults: the device's own gates)
 proc gatestrap {dev {x1 ""} {x2 ""}} {
     lassign [dict get $dev head] yb yt
