@@ -2,10 +2,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 INSTRUMENTS := build/osdi/step_bound.osdi
+MODEL := build/osdi/didcot_rail.osdi
 
-.PHONY: all netlist layout layout-png sim test signoff unit pending crossings clean
+.PHONY: all netlist layout layout-png model sim test signoff unit pending crossings clean
 
-all: netlist layout $(INSTRUMENTS)
+all: netlist layout $(INSTRUMENTS) $(MODEL)
 
 netlist:
 	tclsh scripts/netlist.tcl
@@ -25,10 +26,16 @@ build/osdi/%.osdi: benches/instruments/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+model: $(MODEL)
+
+$(MODEL): model/didcot_rail.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 sim: netlist layout $(INSTRUMENTS)
 	signoff sim signoff/didcot_rail.toml function --corner typical
 
-signoff: netlist layout $(INSTRUMENTS)
+signoff: netlist layout $(INSTRUMENTS) $(MODEL)
 	for config in $(RUNS); do signoff run $$config || exit 1; done
 
 unit: $(INSTRUMENTS)
