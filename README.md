@@ -129,7 +129,7 @@ The project's own tests cover the measurements that the testbenches make (known 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the five leaf cells |
+| xschem/ | the five leaf cells, and the symbols of the leaves and of the macro didcot_rail |
 | spice/ | the two SPICE levels, didcot_core and didcot_rail |
 | benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/ and the step-bound instrument under instruments/ |
 | layout/ | the Magic scripts of the core and its three blocks, and their shared drawing procedures |
