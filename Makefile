@@ -3,7 +3,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 INSTRUMENTS := build/osdi/step_bound.osdi
 
-.PHONY: all netlist layout layout-png sim test signoff unit pending crossings clean
+.PHONY: all netlist layout layout-png sim test signoff unit pending crossings characteristics clean
 
 all: netlist layout $(INSTRUMENTS)
 
@@ -46,6 +46,12 @@ test:
 # once per release, outside CI
 crossings: netlist $(INSTRUMENTS)
 	tclsh scripts/crossings.tcl
+
+# the datasheet's table from a whole signoff run of the regulator, committed; outside CI
+VALUES := build/signoff/didcot_rail/spec/values.csv
+
+characteristics:
+	tclsh scripts/characteristics.tcl --values $(VALUES) $(CHARACTERISTICS_OPTIONS)
 
 clean:
 	rm -rf build spec

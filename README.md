@@ -2,6 +2,8 @@
 
 didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). The core (error amplifier, push-pull stage, ATPS and the capacitors Cm and Cmaster) is drawn in Magic, and the stability and load-step rows, with every other row of the regulator, are simulated on its extracted netlist. The bias and the pass cell are not drawn yet and are simulated from their schematics.
 
+The integrator's reference is the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
  VREF -(RC)-> INN +-----------+ EA_OUT  +-----------+ GATE_SLAVE  +------------+ SLAVE_OUT
                   |   error   +----+--->| push-pull +----+------->| slave pass +----+--> Cint 40 pF
@@ -51,7 +53,7 @@ Two commands serve a new user:
 - `make sim` writes the leaf netlists from the xschem schematics, draws the core (`make layout`, build/layout/didcot_core.gds), compiles the testbenches' step-bound instrument and runs the function testbench at the typical corner.
 - `make test` does the same, prints signoff/pending, runs `signoff run` on each configuration in signoff/ and then the project's own tests, which end with a line `N passed, N failed`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI.
+The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI. `make characteristics` writes the datasheet's table, doc/characteristics.rst, from the values.csv that a whole `signoff run signoff/didcot_rail.toml` leaves in build/signoff/didcot_rail/spec/, and `tclsh scripts/characteristics.tcl --markdown` prints the same table for the results below.
 
 ## Testbenches
 
@@ -133,9 +135,9 @@ The project's own tests cover the measurements that the testbenches make (known 
 | spice/ | the two SPICE levels, didcot_core and didcot_rail |
 | benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/ and the step-bound instrument under instruments/ |
 | layout/ | the Magic scripts of the core and its three blocks, and their shared drawing procedures |
-| scripts/ | netlisting, the loop-margin script (Tcl) and the layout picture (Python, KLayout) |
+| scripts/ | netlisting, the loop-margin script and the datasheet's table (Tcl), and the layout picture (Python, KLayout) |
 | signoff/ | the locked limits, the two configurations (the regulator and the drawn core) and the pending list |
 | tests/ | measurement cases, Tcl unit tests and planted faults |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | the datasheet with its generated table of electrical characteristics, design notes, the design review and the layout picture |
 
 The references are "A Fully Integrated Low-Dropout Regulator with Improved Load Regulation and Transient Responses" (Micromachines 13, 2022), Sections 2.2 to 2.4, for the ATPS and the master-slave pass pair, and "Design of High-Robustness LDO Regulator With Floating SCR Based ESD Protection Circuit Using High Gain Buffer" (IEEE Access, 2024) for load-transient figures of merit.
