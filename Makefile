@@ -4,7 +4,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 INSTRUMENTS := build/osdi/step_bound.osdi
 MODEL := build/osdi/didcot_rail.osdi
 
-.PHONY: all netlist layout layout-png model sim test signoff unit pending crossings characteristics clean
+.PHONY: all netlist layout layout-png model model-parameters model-records sim test signoff unit pending crossings characteristics clean
 
 all: netlist layout $(INSTRUMENTS) $(MODEL)
 
@@ -53,6 +53,15 @@ test:
 # once per release, outside CI
 crossings: netlist $(INSTRUMENTS)
 	tclsh scripts/crossings.tcl
+
+# the model's cards at each corner, committed, from the model bench; outside CI
+model-parameters: netlist layout $(INSTRUMENTS) $(MODEL)
+	signoff sim signoff/didcot_rail.toml model
+	tclsh scripts/model_parameters.tcl build/signoff/didcot_rail.sim.model/spec/model
+
+# long records on the model, written to doc/model_records.rst; outside CI
+model-records: $(MODEL)
+	tclsh scripts/model_records.tcl
 
 # the datasheet's table from a whole signoff run of the regulator, committed; outside CI
 VALUES := build/signoff/didcot_rail/spec/values.csv

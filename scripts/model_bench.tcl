@@ -262,27 +262,25 @@ set coupling [supply_coupling $psr {*}$transfer 1e-3]
 write_model $coupling
 file copy -force [file join $work model.spice] [file join $work didcot_rail_model.spice]
 
-# the same load step on the model, then on the transistors
-set step "range_pin=1 cload=100p"
-set folder [write_deck model_step benches/load_step.sp model $step]
-set model [figure [simulate $folder] undershoot_mv $folder]
-
 dict for {name value} $parameters {
     puts "$name = [format %.6g $value]"
 }
 puts "g_supply = [format %.6g $coupling]"
 puts "loop_gain_db = [format %.4g $loop_gain_db]"
 puts "transistor_psr_db = [format %.4g $psr]"
-puts "model_undershoot_mv = [format %.4g $model]"
 
-# a transistor step that rings or leaves the band prints no undershoot, which leaves the
-# comparison without a figure while the model's own stays judged
-set folder [write_deck transistor_step benches/load_step.sp transistors $step]
-set found [simulate $folder]
-if {![dict exists $found undershoot_mv]} {
-    puts "the transistors' load step gave no undershoot (see [file join $folder run.log]), so no undershoot_error_pct"
-    exit 0
+# the same load step on the model, then on the transistors; a step that rings or leaves the
+# band prints no undershoot, which leaves its rows without a figure while the parameters stay judged
+set step "range_pin=1 cload=100p"
+set undershoot {}
+foreach macro {model transistors} name {model_undershoot_mv transistor_undershoot_mv} {
+    set folder [write_deck ${macro}_step benches/load_step.sp $macro $step]
+    set found [simulate $folder]
+    if {![dict exists $found undershoot_mv]} {
+        puts "the load step on the $macro gave no undershoot (see [file join $folder run.log])"
+        exit 0
+    }
+    dict set undershoot $macro [figure $found undershoot_mv $folder]
+    puts "$name = [format %.4g [dict get $undershoot $macro]]"
 }
-set transistors [figure $found undershoot_mv $folder]
-puts "transistor_undershoot_mv = [format %.4g $transistors]"
-puts "undershoot_error_pct = [format %.4g [undershoot_error $model $transistors]]"
+puts "undershoot_error_pct = [format %.4g [undershoot_error [dict get $undershoot model] [dict get $undershoot transistors]]]"
