@@ -72,38 +72,41 @@ foreach corner {typical slow fast} {
     }
 }
 
-# load sequence: extremes, and the level 1 us before each edge of the profile
-set edges {50u 100u 150u 200u 250u 300u 350u 400u 450u 500u 598u 650u 700u 750u 800u 898u 950u 1000u 1050u 1100u 1200u}
-set sequence_rows {}
+# load sequence: the lowest and highest VOUT after each event, up to the next
+set events {
+    50 "0.1 to 10 mA" 100 "10 to 0 mA" 150 "0 to 20 mA" 200 "20 to 0.5 mA" 250 "0.5 to 15 mA"
+    300 "15 to 1 mA" 350 "1 to 20 mA" 400 "20 to 5 mA" 450 "5 to 0 mA" 500 "0 to 2 mA"
+    598 "2 to 1 mA" 600 "RANGE falls at 1 mA" 650 "1 to 0 mA, RANGE=0" 700 "0 to 2 mA, RANGE=0"
+    750 "2 to 0.1 mA, RANGE=0" 800 "0.1 to 1.5 mA, RANGE=0" 898 "1.5 to 1 mA, RANGE=0"
+    900 "RANGE rises at 1 mA" 950 "1 to 20 mA" 1000 "20 to 0 mA" 1050 "0 to 10 mA" 1100 "10 to 0.1 mA"
+}
+set sequence [dict create]
 foreach corner {typical slow fast} {
     if {[catch {
         set folder [record $corner load_sequence.sp]
         set rows [read_rows [file join $folder sequence.txt] 6]
         set times [column $rows 0]
         set outputs [column $rows 1]
-        set lowest 10
-        set highest -10
-        foreach time $times output $outputs {
-            if {$time > 20e-6} {
-                set lowest [expr {min($lowest, $output)}]
-                set highest [expr {max($highest, $output)}]
-            }
-        }
         if {[lindex $times end] < 1.199e-3} {
             error "the run ended at [lindex $times end] s"
         }
-        set settled 0
+        set bounds [concat [dict keys $events] 1200]
         set index 0
-        foreach edge $edges {
-            set time [expr {[string trimright $edge u] * 1e-6 - 1e-6}]
-            while {[lindex $times $index] < $time} {
+        foreach {edge what} $events next [lrange $bounds 1 end] {
+            set lowest 10
+            set highest -10
+            while {$index < [llength $times] && [lindex $times $index] < $next * 1e-6} {
+                if {[lindex $times $index] >= $edge * 1e-6} {
+                    set output [lindex $outputs $index]
+                    set lowest [expr {min($lowest, $output)}]
+                    set highest [expr {max($highest, $output)}]
+                }
                 incr index
             }
-            set settled [expr {max($settled, abs([lindex $outputs $index] - 0.9))}]
+            dict set sequence $corner $edge [format "%.3f to %.3f" $lowest $highest]
         }
-        lappend sequence_rows [list $corner [format %.4f $lowest] [format %.4f $highest] [format %.2f [expr {1e3 * $settled}]]]
     } message]} {
-        lappend sequence_rows [list $corner "failed: $message"]
+        dict set sequence $corner failed $message
     }
 }
 
@@ -149,24 +152,24 @@ foreach row $psr_rows {
 }
 lappend lines "" "Load sequence" "-------------" "" \
     "1.2 ms of load steps between 0 and 20 mA with 1 us edges, CL 100 pF, RANGE=1 up to 600 us and" \
-    "from 900 us, RANGE=0 between with loads of 0 to 2 mA (benches/model/load_sequence.sp). The" \
-    "settled error is the largest distance from 0.9 V 1 us before each edge." \
+    "from 900 us, RANGE=0 between with loads of 0 to 2 mA (benches/model/load_sequence.sp). Each cell" \
+    "gives the lowest and the highest VOUT in volts from the event to the next one." \
     "" ".. list-table::" "   :header-rows: 1" "" \
-    "   * - Corner" "     - Lowest VOUT (V)" "     - Highest VOUT (V)" "     - Settled error (mV)"
-foreach row $sequence_rows {
-    lappend lines "   * - [lindex $row 0]"
-    if {[llength $row] == 2} {
-        lappend lines "     - [lindex $row 1]" "     -" "     -"
-        continue
-    }
-    foreach value [lrange $row 1 end] {
-        lappend lines "     - $value"
+    "   * - Time (us)" "     - Event" "     - Typical" "     - Slow" "     - Fast"
+foreach {edge what} $events {
+    lappend lines "   * - $edge" "     - $what"
+    foreach corner {typical slow fast} {
+        if {[dict exists $sequence $corner failed]} {
+            lappend lines "     - failed: [dict get $sequence $corner failed]"
+        } else {
+            lappend lines "     - [dict get $sequence $corner $edge]"
+        }
     }
 }
 set handle [open [file join $root doc model_records.rst] w]
 puts $handle [join $lines \n]
 close $handle
 puts "doc/model_records.rst"
-foreach row [concat $psr_rows $sequence_rows] {
+foreach row $psr_rows {
     puts $row
 }

@@ -10,6 +10,8 @@ ven EN_SOURCE 0 {vdd}
 ren EN_SOURCE EN 1k
 rrange RANGE_SOURCE RANGE 1k
 
+xdut VIN 0 VOUT VOUT VREF EN RANGE didcot_rail
+
 * RANGE=1 from 0 to 600 us and from 900 us on, RANGE=0 between, with at most 2 mA there
 vrange RANGE_SOURCE 0 pwl(0 {vdd} 600u {vdd} 600.01u 0 900u 0 900.01u {vdd})
 vprofile profile 0 pwl(
