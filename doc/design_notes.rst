@@ -849,6 +849,57 @@ Schematic and extracted phase margins
      - 65.9
 
 
+Model release
+-------------
+
+The figures of this section come from ``signoff sim signoff/didcot_rail.toml
+model`` at the corner named, on the extracted core with the bias and the pass
+cell from their schematics, and from ngspice runs of the model alone.
+
+One current slew for the pass pair
+   The first model drove the pass current from the Miller node through one
+   pole and one slew in amperes per second. Its undershoot at typical moved
+   from 700 to 65 mV as that slew went from 1e4 to 3e4 A/s, because the load
+   ramps at 9.9e3 A/s and a fixed current slew either keeps up or does not.
+   The transistors' current slew is the gate's slew times the pass device's
+   transconductance, which grows with the current. The model now slews the
+   two source-gate voltages and turns them into current by a square law,
+   and with the gate slews of the gate-driver testbench it gives 104.4 mV
+   against the transistors' 101.8 mV at typical.
+
+Master conducting at rest
+   A straight line through the master's source-gate voltage against DRIVE
+   put the master's target at 0.34 V at the light level, next to its 0.37 V
+   threshold, so the model's master helped from the first nanosecond and the
+   undershoot came out at 35 to 42 mV for slave slews of 1 to 8 V/us,
+   against 102 mV. In the static map the master's gate jumps from VIN to
+   0.5 V below it within 10 mV of DRIVE. The model now holds the master's target at zero above the handover level,
+   where the map crosses the threshold, and fits the line only below it.
+
+Supply coupling of either sign
+   At slow the model with no supply coupling already passed more ripple than
+   the transistors (-33.65 dB at 100 kHz), through the pass pair's Early
+   voltage of 0.83 V. The fitted coupling is now the smaller of the two
+   roots of either sign, which is -1.4 mS there.
+
+Gate pole read on the print grid
+   The slave's gate pole came out at 13.84 MHz at all three corners, because
+   the 63 % time was taken at the first printed point past it on a 1 ns
+   grid. The step times are now interpolated between points (14.8 MHz at
+   typical and slow, 13.9 MHz at fast).
+
+A planted fault that stops the bench
+   The first fault planted for the model drew the bias sink of the push-pull
+   stage 64 um long instead of 16 um. The stage then could not pull
+   GATE_SLAVE down against the tracking diode, the master carried the light
+   load alone, and the model bench stopped on a slave gate that did not move,
+   which counts as a crash and not a catch. At 32 um the transistors' load
+   step rang at 199 mV peak to peak and the model's at 62 mV, so neither gave
+   an undershoot. The fault that is kept draws Cm with four units instead of
+   eight. Both the macro and the model keep working, and the model's
+   unity-gain frequency moves from 0.92 to 1.95 MHz at typical (on a patched
+   copy), outside the project row model_unity_gain.
+
 Testbenches
 -----------
 
