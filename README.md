@@ -55,6 +55,10 @@ Two commands serve a new user:
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending. `make crossings` runs the corner crossings (slow and cold at 1.32 V, fast and hot at 1.15 V, and the passives against the transistors) once, outside CI. `make characteristics` writes the datasheet's table, doc/characteristics.rst, from the values.csv that a whole `signoff run signoff/didcot_rail.toml` leaves in build/signoff/didcot_rail/spec/, and `tclsh scripts/characteristics.tcl --markdown` prints the same table for the results below.
 
+## Behavioural model
+
+model/didcot_rail.va is a Verilog-A model of the macro with the same seven pins, compiled for ngspice by `make model` (OpenVAF). It is an event-free loop of three stages: a tanh-limited input transconductance into a Miller node with Cm to VOUT, two gate drivers with one pole and one slew each, and square-law pass devices with an Early voltage, Cint, the divider and the quiescent current. The model bench of `signoff run` (scripts/model_bench.tcl, with the block testbenches in benches/model/) takes its parameters at each corner from the operating point, a DC sweep and two steps at DRIVE with VOUT held, the error amplifier slewing over Cm, the pass cell alone, Cm and Cint from the netlist's capacitors, the loop gain at 0.1 mA and the macro's PSR. It then runs the model and the transistors through the same load step and prints undershoot_error_pct. `make model-parameters` copies the cards of a model-bench run into model/parameters/ (generated), and `make model-records` runs the long records on the model (PSR from 1 kHz to 100 MHz and a 1.2 ms load sequence with RANGE changes) into doc/model_records.rst (generated). The datasheet's Behavioural model section gives the equations' parameters at each corner.
+
 ## Testbenches
 
 ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns or more, so every transient testbench judges each settled level over its last 200 ns with steps of at most 50 ps. ngspice keeps one maximum step for a whole transient, so these windows are bounded from inside the circuit by a Verilog-A instrument (benches/instruments/step_bound.va) that connects to no node of the macro. A 1 uA load kick 50 ns before each window starts any oscillation that the coarse part of the run left at rest. A testbench prints its figure only where the window's peak-to-peak ripple is at most 2 mV. The function testbench prints its worst error and ripple over its four levels, and stops at the first level outside the 4 % band.
@@ -133,9 +137,10 @@ The project's own tests cover the measurements that the testbenches make (known 
 |---|---|
 | xschem/ | the five leaf cells, and the symbols of the leaves and of the macro didcot_rail |
 | spice/ | the two SPICE levels, didcot_core and didcot_rail |
-| benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/ and the step-bound instrument under instruments/ |
+| benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/, the model bench's testbenches and the model's records under model/, and the step-bound instrument under instruments/ |
+| model/ | the Verilog-A model and its generated parameter cards at each corner |
 | layout/ | the Magic scripts of the core and its three blocks, and their shared drawing procedures |
-| scripts/ | netlisting, the loop-margin script and the datasheet's table (Tcl), and the layout picture (Python, KLayout) |
+| scripts/ | netlisting, the loop-margin script, the model bench with its measurements, the model's cards and records, and the datasheet's table (Tcl), and the layout picture (Python, KLayout) |
 | signoff/ | the locked limits, the two configurations (the regulator and the drawn core) and the pending list |
 | tests/ | measurement cases, Tcl unit tests and planted faults |
 | doc/ | the datasheet with its generated table of electrical characteristics, design notes, the design review and the layout picture |
