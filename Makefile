@@ -3,7 +3,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 INSTRUMENTS := build/osdi/step_bound.osdi
 
-.PHONY: all netlist layout layout-png sim test signoff unit pending crossings clean
+.PHONY: all netlist layout layout-png plots sim test signoff unit pending crossings clean
 
 all: netlist layout $(INSTRUMENTS)
 
@@ -20,6 +20,17 @@ layout:
 # the README's picture of the core, committed; outside CI
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/didcot_core.gds doc/didcot_core_layout.png
+
+# the datasheet's plots, committed, outside CI
+PLOTS_PYTHON := build/venv/bin/python
+
+plots: all $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) scripts/plots.py
+
+# matplotlib for this target only
+$(PLOTS_PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages build/venv
+	build/venv/bin/pip install matplotlib
 
 build/osdi/%.osdi: benches/instruments/%.va
 	mkdir -p $(dir $@)

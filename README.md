@@ -103,6 +103,22 @@ The sense probe's own margin is at least 56.1 degrees at every point of the extr
 
 The loop-gain bench reads the loop at two places. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path, without the right-half-plane pair that a break at the pass drains reads with SENSE closed. The local loops (the boost mirror, the ATPS's own loop, Cint and the tracking diode) stay closed at both. Phase is unwrapped and -180 degree crossings are counted net; a probe whose gain is still 1 or more at 1 GHz gives no margin. Each phase-margin figure in the table is the worse of the two probes, and the table names the probe that set it. A single break at DRIVE with SENSE closed, which no row uses, reads less at one point; signoff/pending lists it as drive_break_margin.
 
+## Plots
+
+`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI.
+
+| Plot | Content |
+|---|---|
+| loop_gain.png | Loop-gain magnitude and phase at both probes, at the worst points of phase_margin_full and phase_margin_economy over every corner. |
+| phase_margin_load.png | Phase margin against load for each corner and CL, from phase_margin_full and phase_margin_handover at RANGE=1 and from phase_margin_economy at RANGE=0. |
+| load_step.png | VOUT through the 0.1 to 10 mA load step and back (RANGE=1, 100 pF, typical), with the testbench's settled-level windows and its undershoot and overshoot search windows marked. |
+| psr.png | Supply rejection from 1 kHz to 100 MHz at 10 mA and RANGE=1, at every corner at -20 and 85 C with CL 0 and 100 pF, against the specification's limit at 100 kHz. |
+| noise.png | Output noise density from 10 kHz to 1 MHz at 1 mA and typical, for both ranges and both CL, with the reference excluded. |
+| startup.png | VOUT and EN through start-up from EN at 1 mA, RANGE=1 and typical, with CL 0 and 100 pF. |
+| vout_mismatch.png | Histogram of VOUT at no load over the 30 fixed-seed mismatch samples of each range (row vout_mismatch). |
+
+The picture of the core's layout stays doc/didcot_core_layout.png, made by `make layout-png`.
+
 ## Sign-off cost
 
 The figures of this section come from the previous release's run. This release's `signoff run signoff/didcot_rail.toml -j 6` took 1,429 s for its spec check on six cores; its CPU time was not measured. The run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
@@ -133,9 +149,9 @@ The project's own tests cover the measurements that the testbenches make (known 
 | spice/ | the two SPICE levels, didcot_core and didcot_rail |
 | benches/ | the testbenches named by the locked limits, the ringing bench, block benches under blocks/ and the step-bound instrument under instruments/ |
 | layout/ | the Magic scripts of the core and its three blocks, and their shared drawing procedures |
-| scripts/ | netlisting, the loop-margin script (Tcl) and the layout picture (Python, KLayout) |
+| scripts/ | netlisting, the loop-margin script (Tcl), the layout picture (Python, KLayout) and the datasheet's plots (Python, matplotlib) |
 | signoff/ | the locked limits, the two configurations (the regulator and the drawn core) and the pending list |
 | tests/ | measurement cases, Tcl unit tests and planted faults |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | design notes, the design review, the layout picture and the datasheet's plots under plots/ |
 
 The references are "A Fully Integrated Low-Dropout Regulator with Improved Load Regulation and Transient Responses" (Micromachines 13, 2022), Sections 2.2 to 2.4, for the ATPS and the master-slave pass pair, and "Design of High-Robustness LDO Regulator With Floating SCR Based ESD Protection Circuit Using High Gain Buffer" (IEEE Access, 2024) for load-transient figures of merit.
