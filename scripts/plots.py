@@ -22,6 +22,8 @@ INIT = Path("build/plots/init")
 OUT = Path("doc/plots")
 NETLIST = "extracted core, bias and pass cell from schematics"
 CORNER_COLORS = {"typical": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+EVERY_CORNER = ("loop_gain", "psr")
+TYPICAL = ("load_step", "noise", "startup", "output_voltage")
 
 COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                         text=True, check=True).stdout.strip()
@@ -31,13 +33,17 @@ with open(LIMITS, "rb") as handle:
 
 # signoff runs
 
-def signoff_sim(bench, *options):
-    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--out", str(SIM / bench), *options]
+def sim_folder(bench):
+    return SIM / ("corners" if bench in EVERY_CORNER else "typical")
+
+
+def signoff_sim(benches, *options):
+    command = ["signoff", "sim", CONFIG, *benches, "-j", "2", "--out", str(sim_folder(benches[0])), *options]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print("\n".join(result.stdout.strip().splitlines()[-3:]), flush=True)
     if result.returncode != 0:
-        raise SystemExit(f"signoff sim {bench} failed\n{result.stderr}")
+        raise SystemExit(f"signoff sim failed\n{result.stderr}")
 
 
 def parse_where(where):
@@ -55,7 +61,7 @@ def parse_where(where):
 
 def values(bench, *rows):
     found = []
-    with open(SIM / bench / "spec" / "values.csv") as handle:
+    with open(sim_folder(bench) / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
             if record["row"] in rows and record["value"]:
                 point = parse_where(record["where"])
@@ -65,7 +71,7 @@ def values(bench, *rows):
 
 
 def run_folder(bench, point):
-    return SIM / bench / "spec" / bench / point["where"].replace(" ", "_").replace("=", "_")
+    return sim_folder(bench) / "spec" / bench / point["where"].replace(" ", "_").replace("=", "_")
 
 
 def describe(point, *names):
@@ -316,28 +322,27 @@ def plot_vout_mismatch():
     save(fig, "vout_mismatch.png")
 
 
+# one call for each set of corners, so that two runs are always under way
 def simulate():
-    signoff_sim("loop_gain")
-    signoff_sim("load_step", "--corner", "typical", "--at", "temp=27")
-    signoff_sim("psr")
-    signoff_sim("noise", "--corner", "typical", "--at", "temp=27")
-    signoff_sim("startup", "--corner", "typical", "--at", "temp=27")
-    signoff_sim("output_voltage", "--corner", "typical", "--at", "temp=27")
+    signoff_sim(EVERY_CORNER)
+    signoff_sim(TYPICAL, "--corner", "typical", "--at", "temp=27")
 
 
 def rerun():
     write_init()
     load_step = values("load_step", "load_step_undershoot")[0]
     jobs = {"load_step": [(prepare("load_step", load_step, ["wrdata load_step.txt v(VOUT)"]), load_step)]}
-    # psr sweeps from 1 kHz to 100 MHz in place of its single point
-    jobs["psr"] = [(prepare("psr", point, ["wrdata psr.txt db(v(VOUT)/v(VIN))"],
-                            ("\nac lin 1 100k 100k\n", "\nac dec 20 1k 100meg\n")), point)
-                   for point in values("psr", "psr")]
     jobs["noise"] = [(prepare("noise", point, ["wrdata noise.txt noise1.onoise_spectrum"]), point)
                      for point in values("noise", "output_noise")]
     startup_lines = ["set wr_singlescale", "wrdata startup.txt v(VOUT) v(EN)"]
     jobs["startup"] = [(prepare("startup", point, startup_lines), point)
                        for point in values("startup", "startup_enable")]
+
+    # psr sweeps from 1 kHz to 100 MHz in place of its single point
+    jobs["psr"] = [(prepare("psr", point, ["wrdata psr.txt db(v(VOUT)/v(VIN))"],
+                            ("\nac lin 1 100k 100k\n", "\nac dec 20 1k 100meg\n")), point)
+                   for point in values("psr", "psr")]
+
     folders = [folder for runs in jobs.values() for folder, point in runs]
     print(f"ngspice, {len(folders)} runs in {RUNS}", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
