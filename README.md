@@ -105,7 +105,7 @@ The loop-gain bench reads the loop at two places. The sense probe breaks it at S
 
 ## Plots
 
-`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI.
+`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI. The pass that made the committed plots (commit 70635b0, with build/plots and the virtual environment removed first) took 15 min 40 s of wall time and 30.5 CPU-minutes (`/usr/bin/time -v`) on two cores of a shared machine.
 
 | Plot | Content |
 |---|---|
