@@ -73,7 +73,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The extracted column comes from `signoff run signoff/didcot_rail.toml -j 6` under `taskset -c 0-5`, on the circuit of this release, with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 23 of 25 items of the spec check passed. The schematic column is the previous release's run (commit ffd4797, `signoff run signoff/didcot_rail.toml -j 2`), whose circuit had the push-pull reference as one 8u finger and Cm at 8.1 pF in one plate. The design notes give the phase margin of every point on both netlists of this release. Each figure is the worst over every corner with the point that set it; the typical column of the extracted run gives the worst at the typical process corner (1.2 V). Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
+The extracted column comes from `signoff run signoff/didcot_rail.toml -j 5` on commit c46022c (the model release), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. The circuit is that of the drawn core release, and every transistor figure of that release's run was read again unchanged. The run's last line was `SIGNOFF FAIL didcot_rail (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 26 of 28 items of the spec check passed and both planted faults caught. Its two failures were the open handover row and the pending row of model_undershoot_error, under which nothing failed any more, so the row was taken out of signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. The schematic column is the run of the compensation release (commit ffd4797, `signoff run signoff/didcot_rail.toml -j 2`), whose circuit had the push-pull reference as one 8u finger and Cm at 8.1 pF in one plate. The design notes give the phase margin of every point on both netlists of the drawn core release. Each figure is the worst over every corner with the point that set it; the typical column of the extracted run gives the worst at the typical process corner (1.2 V). The datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
 
 | Row | Limit | Schematic, ffd4797 | Extracted, typical | Extracted, every corner, and where | Status |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The extracted column comes from `signoff run signoff/didcot_rail.toml -j 6` unde
 | function_corners | at most 36 mV | 2.31 mV | 1.40 mV | 2.22 mV (slow, CL 0, -20 C) | met |
 | startup_enable | at most 50 us | 2.58 us | 1.64 us | 2.33 us (slow, CL 0, -20 C) | met |
 | startup_supply_ramp | 0.864 to 0.936 V | 0.9004 to 0.9010 V | 0.9004 to 0.9007 V | 0.9004 to 0.9010 V | met |
-| model_undershoot_error | at most 25 % | no model yet | no model yet | | open |
+| model_undershoot_error | at most 25 % | no model yet | 2.60 % (model 104.4 mV, transistors 101.8 mV, 27 C) | 7.50 % (fast, 85 C: model 71.8 mV, transistors 77.6 mV) | met |
 | startup_peak (project) | at most 0.936 V | 0.9249 V | 0.9238 V | 0.9294 V (fast, RANGE=0, 1 mA, -20 C) | met |
 | startup_floor (project) | at least -50 mV | -0.86 mV | -0.09 mV | -1.01 mV (slow, RANGE=1, 85 C) | met |
 | handover (project) | 0.25 to 1 mA | 0.058 to 0.482 mA | 0.225 to 0.402 mA | 0.113 (slow, -20 C) to 0.662 mA (fast, 85 C) | open |
@@ -104,6 +104,8 @@ The extracted column comes from `signoff run signoff/didcot_rail.toml -j 6` unde
 | function_ripple (project) | at most 2 mV | 0.145 mV | 0.150 mV | 0.150 mV (typical, 100 pF, -20 C) | met |
 | ringing_full (project) | at most 2 mV | 1.998 mV | 1.333 mV | 1.926 mV (fast, 0 mA, 100 pF, 85 C) | met |
 | ringing_economy (project) | at most 2 mV | 1.797 mV | 1.386 mV | 1.841 mV (slow, 0 mA, 100 pF, 85 C) | met |
+| model_unity_gain (project) | 0.6 to 1.6 MHz | no model yet | 0.920 MHz | 0.676 (slow, -20 C) to 1.314 MHz (fast, 85 C) | met |
+| model_undershoot (project) | at most 200 mV | no model yet | 104.4 mV | 154.2 mV (slow, -20 C) | met |
 
 The sense probe's own margin is at least 56.1 degrees at every point of the extracted run (fast, RANGE=1, 0 mA, 100 pF, 85 C), so the inner probe sets every phase-margin figure above. The ringing rows read the residue of a 20 uA kick 300 to 500 ns after it ends; in a run at the worst point with nine Cm units, VOUT fell through the whole window from a 5 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), reads 45.7 dB at worst (typical, 85 C) on the extracted core in `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed, 747.7 fF of extracted wiring capacitance and both layout faults caught. `make crossings` was not rerun on the drawn core; its last run (ffd4797, schematic) is in the design notes.
 
@@ -127,7 +129,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The figures of this section come from the previous release's run. This release's `signoff run signoff/didcot_rail.toml -j 6` took 1,429 s for its spec check on six cores; its CPU time was not measured. The run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
