@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts loop_margins.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # rows of T0 / ((1 + jf/p1)(1 + jf/p2)...) from 10 Hz to 1 GHz, 20 points a decade, the same on both probes
 proc pole_rows {gain poles} {
@@ -53,20 +54,8 @@ proc rows_text {rows} {
     return $text
 }
 
-proc near {name got expected tolerance} {
-    if {abs($got - $expected) > $tolerance} {
-        error "$name = $got, expected $expected within $tolerance"
-    }
-}
-
 proc scratch_file {name text} {
-    set folder [file join build tests loop_margins]
-    file mkdir $folder
-    set path [file join $folder $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    return [scratch_in loop_margins $name $text]
 }
 
 proc absent {result args} {

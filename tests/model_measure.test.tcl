@@ -1,20 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts model_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
-proc model_near {name got expected tolerance} {
-    if {abs($got - $expected) > $tolerance} {
-        error "$name = $got, expected $expected within $tolerance"
-    }
-}
-
-proc model_scratch {name text} {
-    set folder [file join build tests model_measure]
-    file mkdir $folder
-    set path [file join $folder $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 # the stand-in deck's waveforms, written once
 proc model_standin {name} {
@@ -42,18 +28,18 @@ proc model_refused {script what} {
 set tests {
     model_pole_known {
         set rows [model_standin model_pole.txt]
-        model_near f_pole_hz [step_pole_hz [column $rows 0] [column $rows 1] 1e-6] 15.92e6 0.5e6
+        near f_pole_hz [step_pole_hz [column $rows 0] [column $rows 1] 1e-6] 15.92e6 0.5e6
     }
     model_slew_known {
         set rows [model_standin model_slew.txt]
-        model_near slew_v_per_s [step_slew [column $rows 0] [column $rows 1] 1e-6] 1e6 0.05e6
+        near slew_v_per_s [step_slew [column $rows 0] [column $rows 1] 1e-6] 1e6 0.05e6
     }
     model_slew_sign {
         set times {0 1 2 3 4 5 6}
         set rising [step_slew $times {0 0 0.25 0.5 0.75 1 1} 1]
         set falling [step_slew $times {1 1 0.75 0.5 0.25 0 0} 1]
-        model_near rising $rising 0.25 1e-9
-        model_near falling $falling 0.25 1e-9
+        near rising $rising 0.25 1e-9
+        near falling $falling 0.25 1e-9
     }
     model_square_law_known {
         set voltages {}
@@ -64,8 +50,8 @@ set tests {
             lappend currents [expr {$voltage > 0.37 ? 0.01 * ($voltage - 0.37) ** 2 : 0}]
         }
         lassign [square_law $voltages $currents 1e-5 1e-3] k threshold
-        model_near k $k 0.01 1e-6
-        model_near threshold $threshold 0.37 1e-6
+        near k $k 0.01 1e-6
+        near threshold $threshold 0.37 1e-6
     }
     model_unity_gain_known {
         set frequencies {}
@@ -79,41 +65,41 @@ set tests {
             lappend imaginaries [expr {-1000 * $frequency / 1e3 / $denominator}]
         }
         lassign [unity_gain $frequencies $reals $imaginaries] gain_db unity
-        model_near gain_db $gain_db 60 0.01
-        model_near unity_hz $unity 1e6 0.02e6
+        near gain_db $gain_db 60 0.01
+        near unity_hz $unity 1e6 0.02e6
     }
     model_line_fit_both_orders {
         set forward [line_fit {0 1 2 3} {1 3 5 7.2}]
         set backward [line_fit {3 2 1 0} {7.2 5 3 1}]
-        model_near slope [lindex $forward 1] [lindex $backward 1] 1e-12
-        model_near intercept [lindex $forward 0] [lindex $backward 0] 1e-12
-        model_near slope [lindex $forward 1] 2.06 1e-9
+        near slope [lindex $forward 1] [lindex $backward 1] 1e-12
+        near intercept [lindex $forward 0] [lindex $backward 0] 1e-12
+        near slope [lindex $forward 1] 2.06 1e-9
     }
     model_supply_coupling_smaller_root {
         # bare 0.01 and 1 per siemens in phase: 0.0316 is reached at +0.0216 and at -0.0416
         set target [expr {20 * log10(0.0316228)}]
-        model_near positive [supply_coupling $target 0.01 0 0.011 0 1e-3] 0.0216228 1e-6
+        near positive [supply_coupling $target 0.01 0 0.011 0 1e-3] 0.0216228 1e-6
         # the same with the coupling in antiphase: the roots change sign and order
-        model_near negative [supply_coupling $target 0.01 0 0.009 0 1e-3] -0.0216228 1e-6
+        near negative [supply_coupling $target 0.01 0 0.009 0 1e-3] -0.0216228 1e-6
     }
     model_undershoot_error_both_orders {
-        model_near high [undershoot_error 125 100] 25 1e-9
-        model_near low [undershoot_error 100 125] 20 1e-9
-        model_near under [undershoot_error 75 100] 25 1e-9
+        near high [undershoot_error 125 100] 25 1e-9
+        near low [undershoot_error 100 125] 20 1e-9
+        near under [undershoot_error 75 100] 25 1e-9
     }
     model_first_crossing_first {
-        model_near falling [first_crossing {0 1 2 3 4} {1 0.6 0.2 0.6 1} 0.4] 1.5 1e-9
-        model_near rising [first_crossing {0 1 2 3 4} {0 0.2 0.6 0.2 0} 0.4] 1.5 1e-9
+        near falling [first_crossing {0 1 2 3 4} {1 0.6 0.2 0.6 1} 0.4] 1.5 1e-9
+        near rising [first_crossing {0 1 2 3 4} {0 0.2 0.6 0.2 0} 0.4] 1.5 1e-9
     }
     model_missing_file {
         model_refused {read_rows build/tests/model_measure/absent.txt} "a missing file"
     }
     model_garbled_file {
-        set path [model_scratch garbled.txt "0 0.1\n1e-9 0.2\n2e-9 nan-ish\n3e-9 0.4\n"]
+        set path [scratch_in model_measure garbled.txt "0 0.1\n1e-9 0.2\n2e-9 nan-ish\n3e-9 0.4\n"]
         model_refused {read_rows $path} "a garbled row"
-        set path [model_scratch ragged.txt "0 0.1\n1e-9 0.2 0.3\n2e-9 0.3\n"]
+        set path [scratch_in model_measure ragged.txt "0 0.1\n1e-9 0.2 0.3\n2e-9 0.3\n"]
         model_refused {read_rows $path 2} "a row with three columns"
-        set path [model_scratch short.txt "0 0.1\n"]
+        set path [scratch_in model_measure short.txt "0 0.1\n"]
         model_refused {read_rows $path} "a single row"
     }
     model_dead_inputs {
