@@ -33,15 +33,13 @@ $(PLOTS_PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages build/venv
 	build/venv/bin/pip install matplotlib
 
-build/osdi/%.osdi: benches/instruments/%.va
+vpath %.va benches/instruments model
+
+build/osdi/%.osdi: %.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
 model: $(MODEL)
-
-$(MODEL): model/didcot_rail.va
-	mkdir -p $(dir $@)
-	openvaf $< -o $@
 
 sim: netlist layout $(INSTRUMENTS)
 	signoff sim signoff/didcot_rail.toml function --corner typical

@@ -20,19 +20,6 @@ if {![file exists $osdi]} {
     exit 1
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # the kit's and the instrument's OSDI files, and the model's
 set init [file join $work init]
 file mkdir $init
@@ -76,15 +63,7 @@ proc write_deck {name bench macro overrides {replacements {}}} {
 proc simulate {folder} {
     global init
     set ::env(SPICE_USERINIT_DIR) $init
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >run.log 2>@1} message]
-    cd $here
-    set log [slurp [file join $folder run.log]]
-    if {$status || [regexp -line -nocase {^\s*error} $log]} {
-        error "ngspice failed in $folder"
-    }
-    return [figures $log]
+    return [figures [run_deck $folder]]
 }
 
 proc figure {figures name folder} {

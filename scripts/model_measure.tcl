@@ -1,5 +1,31 @@
 # measurements that turn block and macro simulations into the model's parameters
 
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# runs deck.sp in its folder; an exit status or an error line in the log fails it
+proc run_deck {folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp >run.log 2>@1}]
+    cd $here
+    set log [slurp [file join $folder run.log]]
+    if {$status || [regexp -line -nocase {^\s*error} $log]} {
+        error "ngspice failed, see [file join $folder run.log]"
+    }
+    return $log
+}
+
 # rows of numbers that ngspice's wrdata wrote, each row with the same count of columns; a first
 # line of vector names (wr_vecnames) is passed over
 proc read_rows {path {columns 0}} {

@@ -13,17 +13,8 @@ if {![file exists $osdi]} {
 set work [file join $root build records]
 file delete -force $work
 file mkdir $work
-set handle [open [file join $work .spiceinit] w]
-puts $handle "osdi '$osdi'"
-close $handle
+spit [file join $work .spiceinit] "osdi '$osdi'\n"
 set env(SPICE_USERINIT_DIR) $work
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # one record in its own folder, with the corner's card and supply
 proc record {corner deck} {
@@ -38,16 +29,8 @@ proc record {corner deck} {
     file copy -force $card [file join $folder model.spice]
     set body [slurp [file join $root benches model $deck]]
     regsub -line {^\.end\s*$} $body ".param vdd=$supply\n.end" body
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle $body
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >run.log 2>@1}]
-    cd $here
-    if {$status || [regexp -line -nocase {^\s*error} [slurp [file join $folder run.log]]]} {
-        error "ngspice failed, see [file join $folder run.log]"
-    }
+    spit [file join $folder deck.sp] $body\n
+    run_deck $folder
     return $folder
 }
 
@@ -58,11 +41,11 @@ foreach corner {typical slow fast} {
     if {[catch {
         set rows [read_rows [file join [record $corner psr_sweep.sp] psr.txt] 2]
         set row [list $corner]
+        set logs {}
+        foreach value [column $rows 0] {
+            lappend logs [expr {log10($value)}]
+        }
         foreach frequency $frequencies {
-            set logs {}
-            foreach value [column $rows 0] {
-                lappend logs [expr {log10($value)}]
-            }
             set index [lsearch -real -sorted -increasing -bisect $logs [expr {log10($frequency) + 1e-6}]]
             lappend row [format %.1f [lindex [column $rows 1] $index]]
         }
