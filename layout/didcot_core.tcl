@@ -107,14 +107,10 @@ block didcot_core {
         dict lappend reach $net $px
     }
 
-    # Miller capacitor (EA_OUT over VOUT) and master capacitor (GATE_MASTER over VOUT) above the channel
+    # Miller capacitor (EA_OUT over VOUT) above the channel
     set capy [expr {$ceiling + 7.0}]
-    set cm [mimarray xcm 24.3 4 8 4.0 $capy]
-    set cmaster [mimarray xcmaster 18.1 2 4 [expr {[lindex $cm 2] + 4.0}] $capy]
+    set cm [mimarray xcm 24.3 6 12 4.0 $capy]
     foreach column [capdown $cm 24.3 VOUT EA_OUT] net {VOUT EA_OUT} {
-        dict lappend reach $net $column
-    }
-    foreach column [capdown $cmaster 18.1 VOUT GATE_MASTER] net {VOUT GATE_MASTER} {
         dict lappend reach $net $column
     }
 
