@@ -1,6 +1,6 @@
-* didcot_rail loop gain at the sense probe (double injection) and the inner probe (voltage injection at DRIVE)
+* didcot_rail loop gain at the sense probe (double injection), the inner probe (voltage injection at DRIVE) and a closed-loop transfer
 .include spice/didcot_rail.spice
-.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 inner_v=0 lopen=1e-12
+.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 inner_v=0 drive_i=0 lopen=1e-12
 
 vvin VIN 0 {vdd}
 
@@ -22,6 +22,7 @@ vprobe_sense SENSE_TAP VOUT dc 0 ac {sense_v}
 lopen SENSE_TAP SENSE {lopen}
 iprobe_sense 0 SENSE dc 0 ac {sense_i}
 vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
+iprobe_drive 0 DRIVE dc 0 ac {drive_i}
 
 .options method=gear reltol=1e-4
 
@@ -33,9 +34,11 @@ let vout_dc = v(VOUT)
 let supply = -i(vvin)
 if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
 
-  * sense probe
+  * sense probe; the voltage run also gives the closed-loop transfer from SENSE to VOUT, whose
+  * poles are the loop's own
   ac dec 20 10 1g
   set sense_voltage_run = $curplot
+  let closed = v(VOUT)
   alterparam sense_v=0
   alterparam sense_i=1
   reset
@@ -47,9 +50,26 @@ if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
   let sense_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
   set sense_plot = $curplot
 
-  * inner probe: voltage injection at the inputs of the push-pull stage and the ATPS, with the
-  * outer loop opened at SENSE; the local loops inside the stages (the master and Cmaster) stay closed
+  * general return ratio at DRIVE with SENSE closed, printed as information
   alterparam sense_i=0
+  alterparam inner_v=1
+  reset
+  ac dec 20 10 1g
+  set drive_voltage_run = $curplot
+  alterparam inner_v=0
+  alterparam drive_i=1
+  reset
+  ac dec 20 10 1g
+  let v1 = {$drive_voltage_run}.v(DRIVE)
+  let i1 = {$drive_voltage_run}.i(vprobe_inner)
+  let v2 = v(DRIVE)
+  let i2 = i(vprobe_inner)
+  let drive_loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  set drive_plot = $curplot
+
+  * inner probe: voltage injection at the inputs of the push-pull stage and the ATPS, with the
+  * outer loop opened at SENSE; the local loops inside the stages stay closed
+  alterparam drive_i=0
   alterparam inner_v=1
   alterparam lopen=1e12
   reset
@@ -61,9 +81,13 @@ if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
   let sense_im = imag({$sense_plot}.sense_loop)
   let inner_re = real(inner_loop)
   let inner_im = imag(inner_loop)
+  let closed_re = real({$sense_voltage_run}.closed)
+  let closed_im = imag({$sense_voltage_run}.closed)
+  let drive_re = real({$drive_plot}.drive_loop)
+  let drive_im = imag({$drive_plot}.drive_loop)
   set wr_singlescale
   set wr_vecnames
   option numdgt=7
-  wrdata loop_gain.txt sense_re sense_im inner_re inner_im
+  wrdata loop_gain.txt sense_re sense_im inner_re inner_im closed_re closed_im drive_re drive_im
 end
 .endc

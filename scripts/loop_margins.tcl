@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Prints the stability margins of the loop_gain bench from the loop_gain.txt it writes.
 
+source [file join [file dirname [file normalize [info script]]] damping_fit.tcl]
+
 proc read_loop_data {path} {
     if {[file isdirectory $path]} {
         set path [file join $path loop_gain.txt]
@@ -17,11 +19,11 @@ proc read_loop_data {path} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} continue
         if {[llength $rows] == 0 && [lindex $fields 0] eq "frequency"} continue
-        if {[llength $fields] != 5} {
+        if {[llength $fields] != 9} {
             error "garbled line in $path: $line"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || $field != $field || abs($field) == Inf} {
                 error "garbled line in $path: $line"
             }
         }
@@ -137,18 +139,28 @@ proc probe_margins {frequencies reals imaginaries} {
     return $result
 }
 
-proc loop_margins {rows} {
-    foreach probe {sense inner} {
-        set frequencies {}
-        set reals {}
-        set imaginaries {}
-        set column [expr {$probe eq "sense" ? 1 : 3}]
-        foreach row $rows {
-            lappend frequencies [lindex $row 0]
-            lappend reals [lindex $row $column]
-            lappend imaginaries [lindex $row [expr {$column + 1}]]
-        }
-        set margins($probe) [probe_margins $frequencies $reals $imaginaries]
+# frequencies and the complex values of one column pair
+proc probe_columns {rows column} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    foreach row $rows {
+        lappend frequencies [lindex $row 0]
+        lappend reals [lindex $row $column]
+        lappend imaginaries [lindex $row [expr {$column + 1}]]
+    }
+    return [list $frequencies $reals $imaginaries]
+}
+
+# margins of the sense and inner probes, with the drive return ratio as information
+proc probe_loop_margins {rows} {
+    foreach probe {sense inner} column {1 3} {
+        set margins($probe) [probe_margins {*}[probe_columns $rows $column]]
+    }
+    set drive_notes {}
+    if {[catch {probe_margins {*}[probe_columns $rows 7]} margins(drive)]} {
+        set drive_notes [list "the drive return ratio gives no margin: $margins(drive)"]
+        set margins(drive) {}
     }
     set top_hz [lindex $rows end 0]
 
@@ -171,13 +183,18 @@ proc loop_margins {rows} {
         dict set result unity_gain_hz [dict get $margins(sense) unity_gain_hz]
     }
 
-    # per-probe figures
-    set notes {}
-    foreach probe {sense inner} {
+    # per-probe figures; the drive break is information only
+    set notes $drive_notes
+    foreach probe {sense inner drive} {
         dict for {name value} $margins($probe) {
             if {$name eq "open_top_db"} {
-                lappend notes [format "the %s loop gain is still %.1f dB at %.4g Hz, the top of the sweep,\
-                    so neither the %s probe nor the loop has a phase margin" $probe $value $top_hz $probe]
+                if {$probe eq "drive"} {
+                    lappend notes [format "the drive return ratio is still %.1f dB at %.4g Hz, the top of the sweep" \
+                        $value $top_hz]
+                } else {
+                    lappend notes [format "the %s loop gain is still %.1f dB at %.4g Hz, the top of the sweep,\
+                        so neither the %s probe nor the loop has a phase margin" $probe $value $top_hz $probe]
+                }
             } else {
                 dict set result ${probe}_$name $value
             }
@@ -185,6 +202,30 @@ proc loop_margins {rows} {
     }
     if {[llength $notes]} {
         dict set result notes $notes
+    }
+    return $result
+}
+
+# the probes' margins and the margin equivalent to the least-damped closed-loop pair, the worst
+# of them as the figure; a fit that cannot decide raises, so the row gets no value
+proc loop_margins {rows} {
+    set result [probe_loop_margins $rows]
+    if {[catch {closed_loop_damping {*}[probe_columns $rows 5]} damping]} {
+        dict unset result phase_margin_deg
+        dict lappend result notes "the closed-loop fit did not decide, so there is no phase margin: $damping"
+        return $result
+    }
+    foreach name {damping_ratio pair_hz damping_margin_deg} {
+        if {[dict exists $damping $name]} {
+            dict set result $name [dict get $damping $name]
+        }
+    }
+    if {[dict exists $result phase_margin_deg] && [dict exists $damping damping_margin_deg]} {
+        dict set result phase_margin_deg [expr {min([dict get $result phase_margin_deg],
+                                                   [dict get $damping damping_margin_deg])}]
+    }
+    if {[dict exists $damping notes]} {
+        dict lappend result notes {*}[dict get $damping notes]
     }
     return $result
 }

@@ -1,7 +1,7 @@
 * loop gain deck on an ideal gm stage and four buffered RC sections, five poles at 1 MHz and about 60 dB; the stand-in leaves lopen unused, so both probes see the one loop
 * bench: benches/loop_gain.sp
 * absent: phase_margin_deg
-.param vdd=1.2 range_pin=1 iload=0 cload=15.9155p sense_v=1 sense_i=0 inner_v=0 lopen=1e-12
+.param vdd=1.2 range_pin=1 iload=0 cload=15.9155p sense_v=1 sense_i=0 inner_v=0 drive_i=0 lopen=1e-12
 vvin VIN 0 dc {vdd}
 vref VREF 0 0.45
 gamp EA_OUT 0 P4 VREF 200m
@@ -25,4 +25,5 @@ cd P4 0 159.155p
 vprobe_sense SENSE VOUT dc 0 ac {sense_v}
 iprobe_sense 0 SENSE dc 0 ac {sense_i}
 vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
+iprobe_drive 0 DRIVE dc 0 ac {drive_i}
 evout VOUT 0 DRIVE 0 1
