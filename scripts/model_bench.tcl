@@ -137,7 +137,8 @@ set below {}
 foreach value $drive {
     lappend below [expr {$rest - $value}]
 }
-lassign [line_fit $below $slave] slave_rest slave_gain
+# the slave's line passes through its rest point, so the model rests where the transistors do
+lassign [anchored_line $below $slave 0] slave_rest slave_gain
 parameter v_slave_rest $slave_rest
 parameter a_slave $slave_gain
 set handover [first_crossing $drive $master [dict get $parameters v_threshold_master]]

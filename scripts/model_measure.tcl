@@ -93,6 +93,33 @@ proc line_fit {xs ys} {
     return [list [expr {($sy - $slope * $sx) / $count}] $slope]
 }
 
+# line through the interpolated point at x0, least squares over every point; {y0 slope}
+proc anchored_line {xs ys x0} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "a line needs two or more points"
+    }
+    set y0 ""
+    set previous_x ""
+    foreach x $xs y $ys {
+        if {$previous_x ne "" && ($previous_x - $x0) * ($x - $x0) <= 0 && $previous_x != $x} {
+            set y0 [expr {$previous_y + ($x0 - $previous_x) * ($y - $previous_y) / ($x - $previous_x)}]
+            break
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    if {$y0 eq ""} {
+        error "the points do not reach $x0"
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x0) * ($x - $x0)}]
+        set sxy [expr {$sxy + ($x - $x0) * ($y - $y0)}]
+    }
+    return [list $y0 [expr {$sxy / $sxx}]]
+}
+
 # abscissa of the first crossing of level, interpolated
 proc first_crossing {xs ys level} {
     set previous_x ""

@@ -75,6 +75,29 @@ set tests {
         near intercept [lindex $forward 0] [lindex $backward 0] 1e-12
         near slope [lindex $forward 1] 2.06 1e-9
     }
+    model_anchored_line_known {
+        # y = 0.5 + 2 x at and below the anchor and 0.5 + 3 x above it, as a gate that bends
+        set xs {-0.01 0 0.05 0.1 0.15 0.2}
+        set ys {}
+        foreach x $xs {
+            lappend ys [expr {$x > 0 ? 0.5 + 3 * $x : 0.5 + 2 * $x}]
+        }
+        lassign [anchored_line $xs $ys 0.025] y0 slope
+        near y0 $y0 0.575 1e-9
+        near slope $slope 2.99356 1e-4
+    }
+    model_anchored_line_both_orders {
+        set forward [anchored_line {0 1 2 3} {1 3 5.5 6} 0.5]
+        set backward [anchored_line {3 2 1 0} {6 5.5 3 1} 0.5]
+        near y0 [lindex $forward 0] 2 1e-12
+        near y0 [lindex $backward 0] 2 1e-12
+        near slope [lindex $forward 1] [lindex $backward 1] 1e-12
+    }
+    model_anchored_line_refused {
+        model_refused {anchored_line {0 1 2} {1 2 3} 5} "an anchor outside the points"
+        model_refused {anchored_line {0 1 2} {1 2} 1} "unequal lists"
+        model_refused {anchored_line {0} {1} 0} "one point"
+    }
     model_supply_coupling_smaller_root {
         # bare 0.01 and 1 per siemens in phase: 0.0316 is reached at +0.0216 and at -0.0416
         set target [expr {20 * log10(0.0316228)}]
