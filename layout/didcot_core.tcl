@@ -109,7 +109,7 @@ block didcot_core {
 
     # Miller capacitor (EA_OUT over VOUT) above the channel
     set capy [expr {$ceiling + 7.0}]
-    set cm [mimarray xcm 24.3 6 12 4.0 $capy]
+    set cm [mimarray xcm 24.3 4 8 4.0 $capy]
     foreach column [capdown $cm 24.3 VOUT EA_OUT] net {VOUT EA_OUT} {
         dict lappend reach $net $column
     }

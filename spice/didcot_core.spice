@@ -6,7 +6,7 @@ xea VIN VSS FB VREF EA_OUT IBIAS_EA EN didcot_error_amp
 xpp VIN VSS DRIVE GATE_SLAVE IBIAS_PP EN RANGE didcot_push_pull
 xatps VIN VSS DRIVE GATE_MASTER IBIAS_ATPS EN RANGE didcot_atps
 
-* 10.8 pF puts the 3 MHz closed-loop pair at a damping ratio near 0.5; twelve units, as a MIM
-* plate is at most 30 um, with the top plates on the high-impedance node
-xcm EA_OUT VOUT cap_cmim w=24.3u l=24.3u m=12
+* 7.2 pF, the most that keeps 0.6 MHz of unity gain at slow and the late no-load ringing under
+* 2 mV; eight units, as a MIM plate is at most 30 um, with the top plates on the high-impedance node
+xcm EA_OUT VOUT cap_cmim w=24.3u l=24.3u m=8
 .ends
