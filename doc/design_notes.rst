@@ -900,6 +900,263 @@ A planted fault that stops the bench
    unity-gain frequency moves from 0.92 to 1.95 MHz at typical (on a patched
    copy), outside the project row model_unity_gain.
 
+Damping release
+---------------
+
+The figures of this section come from ``signoff sim`` and ``signoff run``
+runs of signoff/didcot_rail.toml on the extracted core with the bias and the
+pass cell from their schematics, unless a note says otherwise. What-if runs
+edit a copy of the extracted netlist of one run folder and rerun its deck in
+ngspice; they are named as such. The final circuit's figures come from
+``signoff run signoff/didcot_rail.toml -j 8`` on commit 0080513.
+
+Margins at one break miss the 3 MHz pair
+   On the drawn core, phase_margin_full was met at 47.7 degrees (inner probe,
+   slow, -20 C, 0.5 mA, 100 pF) while a 1 uA load step there rang at 3.0 MHz
+   with a damping ratio of 0.23. A numpy vector fit, used outside the project
+   while the Tcl fit was written, gave the same pair (3.088 MHz, 0.226) from
+   -T/(1 + T) of the sense probe, and scripts/damping_fit.tcl later gave
+   3.088 MHz and 0.2265 on the same file. The loop-gain bench now writes the
+   closed-loop transfer from SENSE to VOUT of the sense probe's voltage run,
+   and the phase margin is the worst of both probes and the margin of the
+   second-order loop with the damping of the least-damped fitted pair.
+
+Fit orders above the data's own
+   Fitted at order 14 on a transfer with six poles, the first fit let the
+   spare poles run off towards 1e17 to 1e35 Hz and missed by 50 to 90 %. A
+   ridge of 1e-12 in every least-squares solve holds them; 1e-9 was too strong
+   and left a 3 to 5 % miss on a loop that falls 100 dB a decade. A fit that
+   misses by more than 0.5 % rms is left out, and with fewer than two orders
+   left the script gives no figure. Across the 148 loop_gain files of the
+   earlier runs no unconfirmed pair that carried 1 % lay below a damping of
+   0.81, and the script refuses a result where one lies below 0.707 and below
+   the chosen pair.
+
+The capacitor on GATE_MASTER sets the 3 MHz pair
+   With the 2 pF from VOUT to GATE_MASTER removed and Cm raised to twelve
+   units (10.8 pF), the pair at slow, -20 C, 0.5 mA, 100 pF moved to 5.2 MHz
+   with a damping ratio of 0.52, and every phase-margin row was met with the
+   new figure at every corner in the run on commit c08fc1d. That run failed
+   three rows that the drawn core release had met: ringing_full at 2.314 mV
+   and ringing_economy at 2.148 mV (fast, 85 C, no load, 100 pF), and
+   model_unity_gain at 0.445 MHz (slow, -20 C). The late window of the
+   ringing rows sees VOUT recover from a 7 mV overshoot at no load, and the
+   slower loop stretches that tail. What-if runs with fewer Cm units gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cm units
+        - Unity gain, slow, 0.1 mA
+        - Least damping, 0.25 to 2 mA, 100 pF
+        - Ringing, fast, 85 C, no load
+      * - 12 (10.8 pF)
+        - 0.445 MHz
+        - 0.474
+        - 2.314 mV (RANGE=1)
+      * - 10 (9.0 pF)
+        - 0.536 MHz
+        - 0.455
+        - 2.199 mV (RANGE=1), 1.964 mV (RANGE=0)
+      * - 9 (8.1 pF)
+        - 0.598 MHz
+        - 0.442
+        - not run
+      * - 8 (7.2 pF)
+        - 0.676 MHz
+        - 0.425
+        - 1.849 mV worst over all 60 points
+
+   Cm is back at eight units, the most that holds both rows, and the
+   capacitor on GATE_MASTER stays out. The final run reads a least damping
+   ratio of 0.426 (4.63 MHz, slow, 85 C, 0.5 mA, 100 pF), 45.5 degrees, and
+   no point below 0.42. The architecture's design targets (0.55 at typical,
+   0.48 elsewhere) are missed at 11 points. At slow and fast they are the
+   points at 0.25 and 0.5 mA with 100 pF at slow (0.426 to 0.476, 4.5 to
+   5.2 MHz), the two points with no load and CL 0 at fast, -20 C (0.454 and
+   0.459 at 15 MHz) and fast, -20 C, 20 mA, 100 pF (0.463 at 22.7 MHz). At
+   typical they are no load with CL 0 at -20 C (0.480 and 0.485 at 12.4 MHz)
+   and 0.5 to 1.5 mA with 100 pF (0.486 to 0.547). The no-load pair at 12 to
+   16 MHz barely moved with Cm in the what-if runs. signoff/pending lists the
+   targets as damping_target.
+
+Transient check of the fit
+   A 1 uA load step with a 1 ns edge, gear, reltol 1e-5 and a 50 ps maximum
+   step was run once in ngspice on the loop_gain netlists of the final run's
+   two worst points and, on the 10.8 pF circuit, at two no-load points and
+   one full-load point. The pole pairs of VOUT's step response were taken
+   with a matrix-pencil fit at orders 4, 6 and 8 (numpy, outside the
+   project).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Fit of the AC run
+        - Step transient
+      * - slow, RANGE=1, 0.5 mA, 100 pF, 85 C (final)
+        - 0.426 at 4.63 MHz
+        - 0.421 to 0.426 at 4.63 to 4.70 MHz
+      * - slow, RANGE=1, 0.25 mA, 100 pF, -20 C (final)
+        - 0.428 at 4.49 MHz
+        - 0.425 to 0.428 at 4.50 to 4.59 MHz
+      * - fast, RANGE=1, 20 mA, 100 pF, -20 C (10.8 pF)
+        - 0.456 at 23.1 MHz
+        - 0.456 to 0.457 at 23.0 to 23.1 MHz
+      * - fast, RANGE=0, 0 mA, CL 0, -20 C (10.8 pF)
+        - 0.447 at 15.6 MHz
+        - 0.432 to 0.434 at 16.0 to 16.5 MHz
+      * - fast, RANGE=1, 0 mA, CL 0, -20 C (10.8 pF)
+        - 0.451 at 15.6 MHz
+        - 0.437 to 0.438 at 15.9 to 16.4 MHz
+
+   The 10.8 pF fits in this table come from the numpy fit, the final ones
+   from the loop_gain post script.
+
+The model's slave line missed its rest point
+   With Cm at 10.8 pF the model's undershoot at slow read 191.1 mV against
+   the transistors' 145.6 mV, 31.2 % and over the 25 % row. The least-squares
+   line through the slave's source-gate voltage against DRIVE passed 55 mV
+   above the slave's voltage at the rest point, so the model rested DRIVE
+   36 mV above the transistors' level, and the master started that much
+   later. The line now passes through the rest point and is fitted for its
+   slope alone, and the error fell to 2.2 % there (0.5 % typical, 10.3 %
+   fast). On the final circuit the row reads 1.4 % typical, 9.8 % slow and
+   16.3 % fast (65.0 mV against 77.6 mV), against 2.6, 7.0 and 7.5 % in the
+   model release.
+
+The load step's cliff at the push-pull reference ratio
+   The undershoot hangs on whether DRIVE rests above or below the ATPS's trip
+   at 0.1 mA. Below it the master's diode already carries current and the
+   master answers in tens of nanoseconds. Above it the input units pull
+   COMPARE to VSS, and the step must charge the twelve gate capacitors back
+   to the diode's threshold before the master conducts. The reference ratio
+   moves DRIVE's rest by a few mV and crosses the trip at slow, -20 C. The
+   sweep below scales the four reference units of the final run's extracted
+   netlists (undershoot, overshoot and settled ripple in mV, CL 100 pF,
+   RANGE=1). A ripple above 2 mV is a limit cycle, and the deck then prints
+   no undershoot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ratio
+        - typical, -20 C
+        - typical, 85 C
+        - slow, -20 C
+        - slow, 85 C
+        - fast, -20 C
+        - fast, 85 C
+      * - 0.70
+        - ripple 24.1
+        - 56 / 33
+        - ripple 92.8
+        - ripple 26.7
+        - 40 / 17
+        - 50 / 37
+      * - 0.75
+        - 55 / 28
+        - 62 / 33
+        - ripple 51.6
+        - 75 / 45
+        - 64 / 16
+        - 59 / 40
+      * - 0.80
+        - 58 / 24
+        - 81 / 33
+        - 79 / 46
+        - 77 / 37
+        - 67 / 16
+        - 64 / 39
+      * - 0.85
+        - 68 / 24
+        - 86 / 34
+        - 81 / 35
+        - 85 / 37
+        - 70 / 18
+        - 68 / 34
+      * - 0.90
+        - 100 / 24
+        - 91 / 35
+        - 84 / 34
+        - 112 / 37
+        - 73 / 17
+        - 71 / 30
+      * - 0.95
+        - 108 / 25
+        - 95 / 33
+        - 88 / 35
+        - 118 / 38
+        - 76 / 16
+        - 75 / 29
+      * - 1.00
+        - 122 / 25
+        - 100 / 29
+        - 143 / 35
+        - 124 / 38
+        - 78 / 16
+        - 78 / 30
+      * - 1.05
+        - 131 / 26
+        - 104 / 28
+        - 276 / 35
+        - 128 / 39
+        - 81 / 16
+        - 81 / 33
+      * - 1.10
+        - 138 / 25
+        - 108 / 28
+        - 436 / 35
+        - 133 / 37
+        - 84 / 17
+        - 83 / 36
+      * - 1.15
+        - 143 / 22
+        - 112 / 30
+        - 479 / 36
+        - 138 / 34
+        - 85 / 19
+        - 86 / 40
+      * - 1.20
+        - 148 / 21
+        - 116 / 32
+        - 504 / 36
+        - 143 / 32
+        - 88 / 22
+        - 88 / 45
+
+   At slow, -20 C the ratio may lie between 0.80 and about 1.02, a span of
+   1.28, while 15 % either way needs 1.35. The mismatch row reads 242.9 mV at
+   sample 13 (typical, -20 C) and 53.6 to 191.1 mV at the other 29 samples.
+   Three attempts were made on the 10.8 pF circuit with what-if runs:
+
+   * Fewer COMPARE capacitors. With six of the twelve, the load step at slow,
+     -20 C read 51, 137 and 158 mV at ratios of 0.85, 1.00 and 1.15, and every
+     corner stayed under 158 mV at 0.85 and 1.15. The master path's pair at
+     typical, -20 C, 0.5 mA, 100 pF then fell to a damping ratio of 0.308
+     (34.1 degrees). Eight gave 185 mV at 1.15 and a least damping of 0.338,
+     ten a least damping of 0.410 (44.0 degrees at slow, 0.25 mA, 100 pF).
+   * A weaker keep current on GATE_MASTER. At a tenth of it the step read 177
+     and 118 mV at 1.15 and 0.85 at slow, -20 C, and most pairs from 0.25 to
+     2 mA rose to 0.72 to 0.97, but at fast, 85 C, 0.25 and 0.5 mA with 100
+     pF the master's onset pair fell to 0.036 and 0.090.
+   * Another nominal ratio. The window at slow, -20 C is narrower than the
+     30 % span, so no nominal value holds both ends.
+
+   Each attempt trades the cliff against the onset pair of the master path
+   (COMPARE and GATE_MASTER poles, with the master mirror near 100). The
+   reference ratio stays at four units, load_step_reference_ratio and the
+   mismatch row stay in signoff/pending, and the ATPS that compares the
+   slave's own current with I0, with a smaller master mirror, is where the
+   cliff is to be removed.
+
+Miller capacitor fault
+   The planted fault draws Cm with four units instead of eight. With the
+   capacitor on GATE_MASTER gone, the least damping at typical, -20 C, 0.5
+   mA, 100 pF falls to a margin of 38.1 degrees in the patched copy, so the
+   fault is now aimed at phase_margin_full, which a loop-gain run at one
+   corner judges, rather than at the model bench.
+
 Testbenches
 -----------
 

@@ -329,9 +329,12 @@ probes, unless the run is named otherwise.
        degrees at RANGE=1, 0.5 mA, 100 pF (slow and typical), and its phase
        dips to -184 degrees at 34 dB of gain at slow, -20 C.
      - the row's margin depends on the break point
-     - Open.
-     - drive_break_margin in signoff/pending. The ringing rows at 0.5 mA,
-       100 pF settle within 2 mV at every corner.
+     - The phase margin now includes the damping of the least-damped
+       closed-loop pair, which no break point moves (R23). The general return
+       ratio at DRIVE is printed beside it as information.
+     - loop_gain at every point of the damping release's run (commit
+       0080513): the DRIVE ratio reads 43.5 to 44.5 degrees where the fitted
+       pairs are least damped (0.43 to 0.48), and the fit sets the figure.
    * - C2 (second)
      - RANGE falling at 2 mA connects the boost capacitor as the master is
        released, and VOUT dips by 1.225 V (2 mA current load) or 324 mV
@@ -344,3 +347,76 @@ probes, unless the run is named otherwise.
      - the locked row covers RANGE=1 only
      - None in this release.
      - load_regulation (RANGE=1): 0.135 mV/mA worst.
+
+Review of the drawn core
+------------------------
+
+The drawn core was measured outside CI, and the changed plan was reviewed
+once by a reviewer who had only the specification, the plan and the earlier
+findings. The rows below are those that this release answers. R25 to R29,
+R32 to R34 and the rest of R31 belong to the mode changes, the slave-sense
+ATPS and the drawn pass cell. The runs named are on commit 0080513 unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - Slow, -20 C, RANGE=1, 0.5 mA, 100 pF on the extracted core: the
+       probes read 92 and 46 degrees while a 1 uA step rings at 3.0 MHz with
+       a damping ratio of 0.23.
+     - phase_margin_full met by a figure the circuit does not have
+     - The phase margin is the worst of both probes and the margin
+       equivalent to the least-damped fitted closed-loop pair. The
+       capacitor from VOUT to GATE_MASTER is removed. Cm stays at 7.2 pF,
+       since 10.8 pF missed ringing_full, ringing_economy and
+       model_unity_gain.
+     - tests/damping_fit.test.tcl and tests/loop_margins.test.tcl. Every
+       phase-margin row met on the extracted core at every corner, least
+       damping 0.426 (45.5 degrees) at slow, 85 C, 0.5 mA, 100 pF. A 1 uA
+       step with 50 ps steps at the two worst points gave 0.421 to 0.428
+       against the fit's 0.426 and 0.428 (design notes, Transient check of
+       the fit). The design targets of 0.55 and 0.48 are missed at 11
+       points (damping_target in signoff/pending).
+   * - R24
+     - load_step at typical, -20 C sits near a cliff in the push-pull
+       reference ratio.
+     - costs margin, can fail load_step_undershoot
+     - Open. The cliff is whether DRIVE rests above the ATPS's trip, and the
+       three attempts traded it against the master's onset pair.
+     - The ratio sweep in the design notes: 479 mV at slow, -20 C with the
+       ratio 15 % high, 81 mV 15 % low. load_step_undershoot_mismatch:
+       242.9 mV at one of 30 samples. Both are in signoff/pending.
+   * - R30
+     - The first release oscillated at 142 MHz with the sense probe above
+       80 degrees, and a standard vector fit flips unstable poles.
+     - the changed figure could pass an oscillating loop
+     - The fit covers pairs up to 500 MHz, leaves unstable poles where they
+       fall, and the inner probe stays in the figure. A fit that does not
+       decide leaves no figure.
+     - damping_fit_growing_pair (damping -0.05, margin -5.7 degrees),
+       damping_fit_growing_real_pole, loop_margins_growing_pair,
+       loop_margins_unstable_open_loop_closed and loop_margins_fit_undecided.
+   * - R31
+     - The master path's onset pair, from the COMPARE and GATE_MASTER poles
+       with a master mirror near 100.
+     - can block phase_margin_full and phase_margin_handover at the onset
+     - Open in this release. The least-damped pairs of the run (4.5 to 5.2
+       MHz at 0.25 and 0.5 mA, 100 pF) are these, and they meet the rows at
+       45.5 degrees and more.
+     - phase_margin_handover and phase_margin_full at every corner. The
+       onset row comes with the slave-sense ATPS.
+   * - R35
+     - Budget rows left behind the chosen values.
+     - cosmetic
+     - The chosen values are Cm 7.2 pF, no capacitor on GATE_MASTER, a
+       unity gain of 0.68 to 1.31 MHz at 0.1 mA (model_unity_gain), PSR at
+       worst -32.7 dB and 34,848 um2 of MIM in the macro.
+     - none needed
+

@@ -1,6 +1,6 @@
 # didcot-rail
 
-didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). The core (error amplifier, push-pull stage, ATPS and the capacitors Cm and Cmaster) is drawn in Magic, and the stability and load-step rows, with every other row of the regulator, are simulated on its extracted netlist. The bias and the pass cell are not drawn yet and are simulated from their schematics.
+didcot-rail is a capacitor-less, low-noise 0.9 V LDO hard macro in IHP SG13G2 for the clock-recovery and VCO rail of an optical-link transceiver. It regulates VIN of 1.15 to 1.32 V down to 0.9 V for loads of 0 to 20 mA into 0 to 100 pF of on-chip rail capacitance. A PMOS-input error amplifier drives a gm-boosting push-pull stage for the slave pass device and an adjustable-threshold push-pull stage (ATPS) for the master, so the loop keeps three stages over the whole load range. The ATPS turns the master on near 0.5 mA in the full range (RANGE=1) and holds it off in the economy range (RANGE=0, up to 2 mA). The core (error amplifier, push-pull stage, ATPS and the Miller capacitor Cm) is drawn in Magic, and the stability and load-step rows, with every other row of the regulator, are simulated on its extracted netlist. The bias and the pass cell are not drawn yet and are simulated from their schematics.
 
 The integrator's reference is the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -12,7 +12,7 @@ The integrator's reference is the datasheet, [doc/datasheet.rst](doc/datasheet.r
                                    |    +-----------+ GATE_MASTER +------------+    +--> VOUT
                                    +--->| ATPS, I0, +------------>| master pass+----+
                                    |    | COMPARE   |      |      +------------+    |
-                                   |    | gate caps |      +---- Cmaster 2 pF ------+
+                                   |    | gate caps |                                 |
                                    |    +-----------+                               |
                                    +---------------- Cm 7.2 pF ---------------------+
  SENSE --> rppd divider, 4 units over 5 --> FB        bias (beta multiplier) --> IBIAS_EA, IBIAS_PP, IBIAS_ATPS
@@ -24,7 +24,7 @@ Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode
 
 ![didcot_core layout](doc/didcot_core_layout.png)
 
-The drawn core measures 25,494 um2 (signoff's area of didcot_core) against the about 0.03 mm2 of the architecture's Budgets. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) and Cmaster (four of 18.1 um) lie above the channel, bottom plates on VOUT and top plates on EA_OUT and GATE_MASTER.
+The drawn core measures 25,494 um2 (signoff's area of didcot_core) against the about 0.03 mm2 of the architecture's Budgets. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) lies above the channel, bottom plates on VOUT and top plates on EA_OUT. The area where the capacitor from VOUT to GATE_MASTER stood is left empty, so the outline did not change.
 
 The error amplifier's input pair is a cross-quad of 11-finger halves with a dummy finger at both ends of each row. The mirrors that set the stage ratios are drawn from identical units with the diode in the middle or interdigitated: the push-pull stage's pull-up and pull-down mirrors (two units, diode, two units), its boost pull-down (twelve units, diode, twelve units) and its reference row (the boost reference, four reference units and the diode, all 2u/2u), and the ATPS's pull-down mirror (four units, diode, four units) and its PMOS mirror from IBIAS. Every NMOS row has its own substrate tie, and the n-wells are tied to VIN. The picture is made by `make layout-png` (KLayout's Python module) and is generated.
 
@@ -32,7 +32,7 @@ The macro's estimated wire loads on GATE_SLAVE, GATE_MASTER, FB and VOUT stand f
 
 The core's SPICE level has two more ports than the architecture's table: EA_OUT (the error amplifier's output and Cm) and DRIVE (the inputs of the push-pull stage and the ATPS). The macro ties them. The layout keeps them apart, so the loop-gain bench can break every loop at one wire on the extracted core as it does on the schematic.
 
-The capacitor plates of the whole macro, summed from the schematics, take 36,158 um2 of MIM: Cint 26,934, Cm 4,724, the boost capacitor 1,971, Cmaster 1,310 and the feedback divider's feed-forward capacitor 1,218 (Cm, the boost capacitor and Cmaster are now in units no wider than 30 um). The pass cell and the bias are not drawn yet.
+The capacitor plates of the whole macro, summed from the schematics, take 34,848 um2 of MIM: Cint 26,934, Cm 4,724, the boost capacitor 1,971 and the feedback divider's feed-forward capacitor 1,218 (Cm and the boost capacitor are in units no wider than 30 um). The pass cell and the bias are not drawn yet.
 
 ## Pins
 
@@ -68,48 +68,59 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 | 1 uA kick, 200 ns judged at 50 ps, ripple at most 2 mV | function, load_step, startup, shutdown, quiescent, supply_ramp, output_voltage |
 | the same kick at their own point before .noise or .ac, no figure if it rings | noise, psr |
 | 20 uA, 1 us load pulse, 50 ps steps from the pulse to the end, peak to peak 300 to 500 ns after it | ringing |
-| unwrapped phase on both probes, net -180 degree crossings at a gain of 1 or more, no margin where the gain is still 1 or more at 1 GHz | loop_gain |
+| unwrapped phase on both probes, net -180 degree crossings at a gain of 1 or more, no margin where the gain is still 1 or more at 1 GHz; the least-damped closed-loop pair from a vector fit of the transfer from SENSE to VOUT | loop_gain |
 | a figure only where the swept load reached its last value; the handover as a bound where it lies outside the sweep | load_regulation, handover |
 
 ## Results
 
-The extracted column comes from `signoff run signoff/didcot_rail.toml -j 5` on commit c46022c (the model release), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. The circuit is that of the drawn core release, and every transistor figure of that release's run was read again unchanged. The run's last line was `SIGNOFF FAIL didcot_rail (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 26 of 28 items of the spec check passed and both planted faults caught. Its two failures were the open handover row and the pending row of model_undershoot_error, under which nothing failed any more, so the row was taken out of signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. The schematic column is the run of the compensation release (commit ffd4797, `signoff run signoff/didcot_rail.toml -j 2`), whose circuit had the push-pull reference as one 8u finger and Cm at 8.1 pF in one plate. The design notes give the phase margin of every point on both netlists of the drawn core release. Each figure is the worst over every corner with the point that set it; the typical column of the extracted run gives the worst at the typical process corner (1.2 V). The datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). Rows marked open are listed in signoff/pending with their reason. Every point gave a figure.
+The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 (the damping release), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. The run's last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 27 of 29 items of the spec check passed and both planted faults caught. The two failures are the handover row and the load step over the mismatch samples, both listed in signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). Every point gave a figure.
 
-| Row | Limit | Schematic, ffd4797 | Extracted, typical | Extracted, every corner, and where | Status |
+| Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 45.46 | 50.59 | 75.45 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.01 | 50.15 | 79.17 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.62 | 122.4 | 143.4 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.76 | 29.31 | 38.46 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.31 | 122.3 | 132.1 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise_stretch` | Output noise 10 kHz to 1 MHz at 1 mA, stretch | at most 120 | 60.31 | 122.3 | 132.1 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | missed (stretch) |
+| `psr` | PSR at 100 kHz, 10 mA | at most -20 | -43.30 | -37.83 | -32.69 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `psr_stretch` | PSR at 100 kHz, 10 mA, stretch | at most -28 | -43.30 | -37.83 | -32.69 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met (stretch) |
+| `load_regulation` | Load regulation over 0 to 20 mA, RANGE=1 | at most 0.3 | 0.08247 | 0.1320 | 0.1442 | mV/mA | slow, RANGE=1, 85 C | extracted core, bias and pass cell from schematics | met |
+| `vout` | VOUT untrimmed, both ranges, 0 and 2 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8978 | 0.9015 | 0.9021 | V | slow, RANGE=0, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `vout_full_load` | VOUT untrimmed, RANGE=1, 20 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8984 | 0.8990 | 0.8995 | V | slow, RANGE=1, 20 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `vout_mismatch` | VOUT untrimmed, fixed-seed mismatch, no load | 0.864 to 0.936 | 0.8983 | 0.9037 | 0.9037 | V | typical, RANGE=0, 0 mA, sample 25 | extracted core, bias and pass cell from schematics | met |
+| `iq_economy` | No-load quiescent current, RANGE=0, CL 0 and 100 pF | at most 40 | 36.13 | 36.13 | 36.13 | uA | typical, RANGE=0, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `iq_full` | No-load quiescent current, RANGE=1, CL 0 and 100 pF | at most 80 | 43.11 | 43.11 | 43.11 | uA | typical, RANGE=1, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `function_typical` | Whole regulator through its operating sequence, typical, CL 0 and 100 pF | at most 36 | 1.248 | 1.258 | 1.258 | mV | typical, CL 100 pF | extracted core, bias and pass cell from schematics | met |
+| `function_corners` | Whole regulator through its operating sequence, every corner, CL 0 and 100 pF | at most 36 | 0.8329 | 1.400 | 2.225 | mV | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_enable` | EN rising to VOUT within 4%, 1 mA, CL 0 and 100 pF | at most 50 | 0.8396 | 1.651 | 2.330 | us | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_supply_ramp` | VOUT after a 1 ms VIN ramp with EN tied to VIN, 1 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.9004 | 0.9007 | 0.9010 | V | fast, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `model_undershoot_error` | Model against transistors, load-step undershoot | at most 25 | 1.395 | 1.395 | 16.25 | % | fast | model against extracted core | met |
+| `startup_peak` (project) | Peak VOUT after EN rises, 0 and 1 mA, both ranges, CL 100 pF | at most 0.936 | 0.9115 | 0.9234 | 0.9290 | V | fast, RANGE=0, 1 mA, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_floor` (project) | Lowest VOUT through start-up from EN, no load, both ranges, CL 0 | at least -0.05 | -0.0009007 | -8.002e-05 | 0.1494 | V | slow, RANGE=1, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `handover` (project) | Load at which the master carries 10 %, RANGE=1 | 0.25 to 1 | 0.1129 | 0.2249 | 0.6618 | mA | slow, RANGE=1, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `shutdown_peak` (project) | Peak VOUT after EN falls, no load, CL 0 and 100 pF | at most 0.936 | 0.9006 | 0.9016 | 0.9021 | V | fast, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_handover` (project) | Phase margin through the handover, RANGE=1, 0.25 to 10 mA, CL 0, 30 and 100 pF | at least 45 | 45.64 | 52.94 | 89.02 | deg | slow, RANGE=1, 0.25 mA, CL 100 pF | extracted core, bias and pass cell from schematics | met |
+| `function_ripple` (project) | Peak-to-peak VOUT at each settled level of the operating sequence, CL 0 and 100 pF | at most 2 | 0.07300 | 0.1501 | 0.1501 | mV | typical, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_full` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at most 2 | 0.005400 | 1.289 | 1.841 | mV | fast, RANGE=1, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04460 | 1.347 | 1.810 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 53.56 | 242.9 | 242.9 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 13 | extracted core, bias and pass cell from schematics | missed |
+| `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 20.42 | 30.23 | 30.23 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 29 | extracted core, bias and pass cell from schematics | met |
+| `model_unity_gain` (project) | Unity-gain frequency that the model takes from the loop gain at 0.1 mA, RANGE=1, 100 pF | 600000 to 1.6e+06 | 6.772e+05 | 9.201e+05 | 1.315e+06 | Hz | slow | model against extracted core | met |
+| `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.01 | 100.8 | 129.3 | mV | slow | model against extracted core | met |
+
+Every phase-margin figure is the worst of three readings of the same AC runs, and at the four worst points the damping of the least-damped closed-loop pair sets it:
+
+| Point | Damping ratio | Pair | Margin | Sense probe | Inner probe |
 |---|---|---|---|---|---|
-| phase_margin_full | at least 45 deg | 45.2 deg | 52.8 deg, inner probe (0 mA, CL 0, -20 C) | 47.7 deg, inner probe (slow, 0.5 mA, 100 pF, -20 C) | met |
-| phase_margin_economy | at least 45 deg | 50.9 deg | 52.6 deg, inner probe (0 mA, CL 0, -20 C) | 50.6 deg, inner probe (fast, 0 mA, CL 0, -20 C) | met |
-| load_step_undershoot | at most 200 mV | 102.6 mV | 171.6 mV | 171.6 mV (typical, -20 C) | met |
-| load_step_overshoot | at most 200 mV | 52.1 mV | 40.9 mV | 51.7 mV (slow, 85 C) | met |
-| output_noise | at most 200 uVrms | 132.1 uVrms | 122.5 uVrms | 132.3 uVrms (slow, RANGE=0, 1 mA, 100 pF, 85 C) | met |
-| output_noise_stretch | at most 120 uVrms | 132.1 uVrms | 122.5 uVrms | 132.3 uVrms | missed (stretch, gates nothing) |
-| psr | at most -20 dB | -31.8 dB | -37.8 dB | -32.7 dB (slow, 10 mA, 100 pF, 85 C) | met |
-| psr_stretch | at most -28 dB | -31.8 dB | -37.8 dB | -32.7 dB | met (stretch) |
-| load_regulation | at most 0.3 mV/mA | 0.135 mV/mA | 0.132 mV/mA | 0.144 mV/mA (slow, 85 C) | met |
-| vout | 0.864 to 0.936 V | 0.8977 to 0.9018 V | 0.8988 to 0.9015 V | 0.8978 to 0.9021 V | met |
-| vout_full_load | 0.864 to 0.936 V | 0.8984 to 0.8995 V | 0.8990 to 0.8991 V | 0.8984 to 0.8995 V | met |
-| vout_mismatch | 0.864 to 0.936 V | 0.8984 to 0.9039 V | 0.8984 to 0.9052 V, fixed-seed samples | typical only | met |
-| iq_economy | at most 40 uA | 34.96 uA | 36.13 uA | typical only | met |
-| iq_full | at most 80 uA | 42.12 uA | 43.11 uA | typical only | met |
-| function_typical | at most 36 mV | 1.31 mV | 1.26 mV | typical only | met |
-| function_corners | at most 36 mV | 2.31 mV | 1.40 mV | 2.22 mV (slow, CL 0, -20 C) | met |
-| startup_enable | at most 50 us | 2.58 us | 1.64 us | 2.33 us (slow, CL 0, -20 C) | met |
-| startup_supply_ramp | 0.864 to 0.936 V | 0.9004 to 0.9010 V | 0.9004 to 0.9007 V | 0.9004 to 0.9010 V | met |
-| model_undershoot_error | at most 25 % | no model yet | 2.60 % (model 104.4 mV, transistors 101.8 mV, 27 C) | 7.50 % (fast, 85 C: model 71.8 mV, transistors 77.6 mV) | met |
-| startup_peak (project) | at most 0.936 V | 0.9249 V | 0.9238 V | 0.9294 V (fast, RANGE=0, 1 mA, -20 C) | met |
-| startup_floor (project) | at least -50 mV | -0.86 mV | -0.09 mV | -1.01 mV (slow, RANGE=1, 85 C) | met |
-| handover (project) | 0.25 to 1 mA | 0.058 to 0.482 mA | 0.225 to 0.402 mA | 0.113 (slow, -20 C) to 0.662 mA (fast, 85 C) | open |
-| shutdown_peak (project) | at most 0.936 V | 0.9020 V | 0.9016 V | 0.9021 V (fast, CL 0, 85 C) | met |
-| phase_margin_handover (project) | at least 45 deg | 45.3 deg | 51.2 deg, inner probe (1.5 mA, 100 pF) | 47.1 deg, inner probe (slow, 1 mA, 100 pF) | met |
-| function_ripple (project) | at most 2 mV | 0.145 mV | 0.150 mV | 0.150 mV (typical, 100 pF, -20 C) | met |
-| ringing_full (project) | at most 2 mV | 1.998 mV | 1.333 mV | 1.926 mV (fast, 0 mA, 100 pF, 85 C) | met |
-| ringing_economy (project) | at most 2 mV | 1.797 mV | 1.386 mV | 1.841 mV (slow, 0 mA, 100 pF, 85 C) | met |
-| model_unity_gain (project) | 0.6 to 1.6 MHz | no model yet | 0.920 MHz | 0.676 (slow, -20 C) to 1.314 MHz (fast, 85 C) | met |
-| model_undershoot (project) | at most 200 mV | no model yet | 104.4 mV | 154.2 mV (slow, -20 C) | met |
+| slow, RANGE=1, 0.5 mA, 100 pF, 85 C | 0.426 | 4.63 MHz | 45.5 deg | 92.3 deg | 55.6 deg |
+| slow, RANGE=1, 0.25 mA, 100 pF, -20 C | 0.428 | 4.49 MHz | 45.6 deg | 92.9 deg | 55.2 deg |
+| fast, RANGE=0, 0 mA, CL 0, -20 C | 0.454 | 15.0 MHz | 48.0 deg | 87.6 deg | 49.0 deg |
+| fast, RANGE=1, 0 mA, CL 0, -20 C | 0.459 | 15.0 MHz | 48.4 deg | 87.6 deg | 49.1 deg |
 
-The sense probe's own margin is at least 56.1 degrees at every point of the extracted run (fast, RANGE=1, 0 mA, 100 pF, 85 C), so the inner probe sets every phase-margin figure above. The ringing rows read the residue of a 20 uA kick 300 to 500 ns after it ends; in a run at the worst point with nine Cm units, VOUT fell through the whole window from a 5 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), reads 45.7 dB at worst (typical, 85 C) on the extracted core in `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed, 747.7 fF of extracted wiring capacitance and both layout faults caught. `make crossings` was not rerun on the drawn core; its last run (ffd4797, schematic) is in the design notes.
+No point lies below a damping ratio of 0.42. Eleven miss the architecture's design targets (0.55 at typical, 0.48 elsewhere), which the design notes list. Two points show no complex pair that carries 1 % of the transfer. The ringing rows read the residue of a 20 uA pulse 300 to 500 ns after it ends. At no load VOUT falls through the whole window from a 5 to 7 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), is judged on the extracted core by `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed and both layout faults caught. `make crossings` was not rerun on this release; its last run (ffd4797, schematic) is in the design notes.
 
-The loop-gain bench reads the loop at two places. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path, without the right-half-plane pair that a break at the pass drains reads with SENSE closed. The local loops (the boost mirror, the ATPS's own loop, Cint and the tracking diode) stay closed at both. Phase is unwrapped and -180 degree crossings are counted net; a probe whose gain is still 1 or more at 1 GHz gives no margin. Each phase-margin figure in the table is the worse of the two probes, and the table names the probe that set it. A single break at DRIVE with SENSE closed, which no row uses, reads less at one point; signoff/pending lists it as drive_break_margin.
+The loop-gain bench reads the loop at three places and fits one closed-loop transfer. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path. Phase is unwrapped and -180 degree crossings are counted net, and a probe whose gain is still 1 or more at 1 GHz gives no margin. The voltage run of the sense probe also gives the transfer from SENSE to VOUT with the loop closed, whose poles are the loop's own. scripts/damping_fit.tcl fits it at orders 10, 12 and 14 (relaxed vector fitting, unstable poles left where they fall) and keeps the pairs up to 500 MHz that carry at least 1 % of the transfer and that a second order finds within 5 % in frequency and 0.03 in damping. The least damped of them gives the margin of the second-order loop with the same damping, atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), so 0.42 reads 45 degrees and a growing pair a negative margin. The figure is the worst of the two probes' margins and that margin, and a fit that does not decide leaves no figure. A general return ratio at DRIVE with SENSE closed, from two more injections, is printed beside them as drive_phase_margin_deg for information. It reads 43.5 to 44.5 degrees at the slow points at 0.25 and 0.5 mA with 100 pF, where the pair's damping is 0.43 to 0.48, so it ranks those points as the fit does but reads about 2 degrees lower. At the 22 points with no load (CL 0 and 100 pF) it reads near -400 degrees, because its phase rises through -180 degrees at high gain there and the crossing count assumes a stable open loop at that break.
 
 ## Plots
 
@@ -129,7 +140,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
@@ -147,7 +158,7 @@ The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s 
 | load_regulation | 6 | 0.1 | 2 |
 | handover | 6 | 0.1 | 1 |
 
-The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps) and the loop-margin script. One test, an inner probe whose open loop is itself unstable, is a listed miss: the net crossing count misreads such a loop.
+The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps), the loop-margin script and the damping fit (two pairs of damping 0.22 and 0.6 in both orders, one pair of 0.5, a growing pair and a growing real pole, a doublet beside a real pair, a transfer no order fits, and garbled inputs). One test, an inner probe whose open loop is itself unstable, is a listed miss for the probes alone: the net crossing count misreads such a loop. With that loop's own closed-loop transfer in the fitted column, the whole figure is negative, and a second test holds that case.
 
 ## Layout of the repository
 
