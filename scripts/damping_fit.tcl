@@ -303,13 +303,43 @@ proc pole_count {poles} {
     return $count
 }
 
+# partial fractions and the constant at every sample, and their weighted real and imaginary
+# parts as least-squares columns
+proc sample_bases {ys poles} {
+    set bases {}
+    foreach y $ys {
+        lappend bases [concat [partial_fractions $y $poles] {{1.0 0.0}}]
+    }
+    return $bases
+}
+
+proc weighted_columns {bases weights} {
+    set size [llength [lindex $bases 0]]
+    for {set n 0} {$n < $size} {incr n} {
+        set real_part($n) {}
+        set imaginary_part($n) {}
+    }
+    foreach basis $bases weight $weights {
+        set n 0
+        foreach value $basis {
+            lassign $value phi_re phi_im
+            lappend real_part($n) [expr {$weight * $phi_re}]
+            lappend imaginary_part($n) [expr {$weight * $phi_im}]
+            incr n
+        }
+    }
+    set columns {}
+    for {set n 0} {$n < $size} {incr n} {
+        lappend columns [concat $real_part($n) $imaginary_part($n)]
+    }
+    return $columns
+}
+
 # one relaxed pole relocation: the zeros of sigma become the new poles
 proc relocate_poles {ys reals imaginaries weights poles} {
     set size [pole_count $poles]
     set count [llength $ys]
     for {set n 0} {$n <= $size} {incr n} {
-        set fit_re($n) {}
-        set fit_im($n) {}
         set sigma_re($n) {}
         set sigma_im($n) {}
         set sums($n) 0.0
@@ -318,14 +348,11 @@ proc relocate_poles {ys reals imaginaries weights poles} {
 
     # Real rows, then imaginary rows, then the relaxation row. That row asks the real part of sigma
     # to average 1 over the samples, in place of fixing its constant at 1.
-    foreach y $ys re $reals im $imaginaries weight $weights {
-        set basis [partial_fractions $y $poles]
-        lappend basis {1.0 0.0}
+    set bases [sample_bases $ys $poles]
+    foreach basis $bases re $reals im $imaginaries weight $weights {
         set n 0
         foreach value $basis {
             lassign $value phi_re phi_im
-            lappend fit_re($n) [expr {$weight * $phi_re}]
-            lappend fit_im($n) [expr {$weight * $phi_im}]
             lappend sigma_re($n) [expr {-$weight * ($re * $phi_re - $im * $phi_im)}]
             lappend sigma_im($n) [expr {-$weight * ($re * $phi_im + $im * $phi_re)}]
             set sums($n) [expr {$sums($n) + $phi_re}]
@@ -335,8 +362,8 @@ proc relocate_poles {ys reals imaginaries weights poles} {
     }
     set scale [expr {sqrt($level) / $count}]
     set columns {}
-    for {set n 0} {$n <= $size} {incr n} {
-        lappend columns [concat $fit_re($n) $fit_im($n) 0.0]
+    foreach column [weighted_columns $bases $weights] {
+        lappend columns [concat $column 0.0]
     }
     for {set n 0} {$n <= $size} {incr n} {
         lappend columns [concat $sigma_re($n) $sigma_im($n) [expr {$scale * $sums($n)}]]
@@ -395,30 +422,13 @@ proc relocate_poles {ys reals imaginaries weights poles} {
 
 # residues and constant with the poles fixed, and the weighted rms misfit
 proc fit_residues {ys reals imaginaries weights poles} {
-    set size [pole_count $poles]
-    for {set n 0} {$n <= $size} {incr n} {
-        set fit_re($n) {}
-        set fit_im($n) {}
-    }
     set rhs_re {}
     set rhs_im {}
-    foreach y $ys re $reals im $imaginaries weight $weights {
-        set basis [partial_fractions $y $poles]
-        lappend basis {1.0 0.0}
-        set n 0
-        foreach value $basis {
-            lassign $value phi_re phi_im
-            lappend fit_re($n) [expr {$weight * $phi_re}]
-            lappend fit_im($n) [expr {$weight * $phi_im}]
-            incr n
-        }
+    foreach re $reals im $imaginaries weight $weights {
         lappend rhs_re [expr {$weight * $re}]
         lappend rhs_im [expr {$weight * $im}]
     }
-    set columns {}
-    for {set n 0} {$n <= $size} {incr n} {
-        lappend columns [concat $fit_re($n) $fit_im($n)]
-    }
+    set columns [weighted_columns [sample_bases $ys $poles] $weights]
     set solution [least_squares $columns [concat $rhs_re $rhs_im]]
 
     set residues {}

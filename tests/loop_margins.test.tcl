@@ -311,7 +311,7 @@ lappend tests loop_margins_open_at_top_command {
 # 60 dB with a pole at 1 kHz and a right-half-plane pair at 1 MHz (damping 0.3) on the inner probe.
 # The closed loop has roots at 0.59 MHz +- j1.16 MHz, but the phase rises through the pair and never
 # crosses -180 degrees, so a net count that assumes a stable open loop reads a healthy margin.
-lappend tests loop_margins_inner_unstable_open_loop {
+proc unstable_inner_rows {{closed_from_inner 0}} {
     set rows {}
     foreach row [pole_rows 1000 1e3] {
         lassign $row frequency re im
@@ -321,9 +321,17 @@ lappend tests loop_margins_inner_unstable_open_loop {
         set scale [expr {$pair_re * $pair_re + $pair_im * $pair_im}]
         set inner_re [expr {($re * $pair_re + $im * $pair_im) / $scale}]
         set inner_im [expr {($im * $pair_re - $re * $pair_im) / $scale}]
-        lappend rows [full_row $frequency $re $im $inner_re $inner_im]
+        set row [full_row $frequency $re $im $inner_re $inner_im]
+        if {$closed_from_inner} {
+            set closed [full_row $frequency $inner_re $inner_im $inner_re $inner_im]
+            set row [lreplace $row 5 6 {*}[lrange $closed 5 6]]
+        }
+        lappend rows $row
     }
-    set result [probe_loop_margins $rows]
+    return $rows
+}
+lappend tests loop_margins_inner_unstable_open_loop {
+    set result [probe_loop_margins [unstable_inner_rows]]
     if {![dict exists $result phase_margin_deg] || [dict get $result phase_margin_deg] >= 0} {
         error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
     }
@@ -392,19 +400,7 @@ lappend tests loop_margins_growing_pair {
 # the inner loop of loop_margins_inner_unstable_open_loop with its own closed loop in the closed
 # column: the probe count misses it, the fitted pair does not
 lappend tests loop_margins_unstable_open_loop_closed {
-    set rows {}
-    foreach row [pole_rows 1000 1e3] {
-        lassign $row frequency re im
-        set x [expr {$frequency / 1e6}]
-        set pair_re [expr {1 - $x * $x}]
-        set pair_im [expr {-0.6 * $x}]
-        set scale [expr {$pair_re * $pair_re + $pair_im * $pair_im}]
-        set inner_re [expr {($re * $pair_re + $im * $pair_im) / $scale}]
-        set inner_im [expr {($im * $pair_re - $re * $pair_im) / $scale}]
-        set closed [full_row $frequency $inner_re $inner_im $inner_re $inner_im]
-        lappend rows [lreplace [full_row $frequency $re $im $inner_re $inner_im] 5 6 {*}[lrange $closed 5 6]]
-    }
-    set result [loop_margins $rows]
+    set result [loop_margins [unstable_inner_rows 1]]
     if {![dict exists $result phase_margin_deg] || [dict get $result phase_margin_deg] >= 0} {
         error "phase_margin_deg = [dict get $result phase_margin_deg], expected a negative margin"
     }
