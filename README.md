@@ -124,11 +124,11 @@ The loop-gain bench reads the loop at three places and fits one closed-loop tran
 
 ## Plots
 
-`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI. The pass that made the committed plots (commit 70635b0, with build/plots and the virtual environment removed first) took 15 min 40 s of wall time and 30.5 CPU-minutes (`/usr/bin/time -v`) on two cores of a shared machine.
+`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI. The pass that made the committed plots (commit 0080513, the circuit of the Results, with a new virtual environment) took about 25 minutes of wall time on two cores while other simulations ran beside it, longer than before because the load-step rows over the mismatch samples now run with the typical points.
 
 | Plot | Content |
 |---|---|
-| loop_gain.png | Loop-gain magnitude and phase at both probes, at the worst points of phase_margin_full and phase_margin_economy over every corner. |
+| loop_gain.png | Loop-gain magnitude and phase at both probes, at the worst points of phase_margin_full and phase_margin_economy over every corner. The legend gives each row's figure, which the damping of the least-damped closed-loop pair sets at both points. |
 | phase_margin_load.png | Phase margin against load for each corner and CL, from phase_margin_full and phase_margin_handover at RANGE=1 and from phase_margin_economy at RANGE=0. |
 | load_step.png | VOUT through the 0.1 to 10 mA load step and back (RANGE=1, 100 pF, typical), with the testbench's settled-level windows and its undershoot and overshoot search windows marked. |
 | psr.png | Supply rejection from 1 kHz to 100 MHz at 10 mA and RANGE=1, at every corner at -20 and 85 C with CL 0 and 100 pF, against the specification's limit at 100 kHz. |
