@@ -109,7 +109,7 @@ Second review
      - loop_gain has a second probe between the pass drains and the node
        that joins Cm, SENSE and the load, and prints the worse margin. The
        loop at no load with CL 0 is still unstable on that probe.
-     - loop_gain, sense_ and pass_ figures; phase_margin_full and
+     - loop_gain, ``sense_`` and ``pass_`` figures; phase_margin_full and
        phase_margin_economy stay in signoff/pending.
    * - S2
      - EN falling kicks an unloaded VOUT upward through Cm when EA_OUT is
