@@ -546,13 +546,11 @@ proc equivalent_margin {zeta} {
     return [expr {atan(2 * $zeta / $crossover) * 180 / acos(-1)}]
 }
 
-# largest |r/(jw - p) + conj(r)/(jw - conj(p))| on the grid over the largest |H|
-proc pole_share {pole residue frequencies reals imaginaries} {
+# largest |r/(jw - p) + conj(r)/(jw - conj(p))| on the grid over the largest |H| there
+proc pole_share {pole residue frequencies largest} {
     set pi [expr {acos(-1)}]
-    set largest 0.0
     set term 0.0
-    foreach frequency $frequencies re $reals im $imaginaries {
-        set largest [expr {max($largest, hypot($re, $im))}]
+    foreach frequency $frequencies {
         lassign [pole_term $pole $residue [expr {2 * $pi * $frequency}]] term_re term_im
         set term [expr {max($term, hypot($term_re, $term_im))}]
     }
@@ -602,6 +600,10 @@ proc closed_loop_damping {frequencies reals imaginaries {orders {10 12 14}} {top
     fit_samples $frequencies $reals $imaginaries [expr {[tcl::mathfunc::max {*}$orders] + 2}]
     set pi [expr {acos(-1)}]
     set notes {}
+    set largest 0.0
+    foreach re $reals im $imaginaries {
+        set largest [expr {max($largest, hypot($re, $im))}]
+    }
 
     # pairs and growing real poles up to top_hz from every fit that matches
     set entries {}
@@ -632,7 +634,7 @@ proc closed_loop_damping {frequencies reals imaginaries {orders {10 12 14}} {top
             }
             lappend entries [dict create order $order kind [expr {$beta == 0 ? "real" : "pair"}] hz $hz \
                 zeta [expr {$beta == 0 ? -1.0 : -$alpha / $magnitude}] \
-                share [pole_share $pole $residue $frequencies $reals $imaginaries]]
+                share [pole_share $pole $residue $frequencies $largest]]
         }
     }
     if {[llength $kept] == 0} {

@@ -98,19 +98,8 @@ proc anchored_line {xs ys x0} {
     if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
         error "a line needs two or more points"
     }
-    set y0 ""
-    set previous_x ""
-    foreach x $xs y $ys {
-        if {$previous_x ne "" && ($previous_x - $x0) * ($x - $x0) <= 0 && $previous_x != $x} {
-            set y0 [expr {$previous_y + ($x0 - $previous_x) * ($y - $previous_y) / ($x - $previous_x)}]
-            break
-        }
-        set previous_x $x
-        set previous_y $y
-    }
-    if {$y0 eq ""} {
-        error "the points do not reach $x0"
-    }
+    # the ordinate where the abscissas first pass x0
+    set y0 [first_crossing $ys $xs $x0]
     set sxx 0.0
     set sxy 0.0
     foreach x $xs y $ys {
