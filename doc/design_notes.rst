@@ -932,6 +932,12 @@ Fit orders above the data's own
    0.81, and the script refuses a result where one lies below 0.707 and below
    the chosen pair.
 
+A loop-gain file with nan was read
+   Once loop_gain.txt had nine columns, the garbled-file test with a nan
+   field was read as numbers, because Tcl's ``string is double`` accepts NaN
+   and the old test had only failed on its column count. The reader now
+   refuses a field that is not finite, as the fit does with its samples.
+
 The capacitor on GATE_MASTER sets the 3 MHz pair
    With the 2 pF from VOUT to GATE_MASTER removed and Cm raised to twelve
    units (10.8 pF), the pair at slow, -20 C, 0.5 mA, 100 pF moved to 5.2 MHz
