@@ -1,6 +1,6 @@
 * didcot_rail loop gain at the sense probe (double injection), the inner probe (voltage injection at DRIVE) and a closed-loop transfer
 .include spice/didcot_rail.spice
-.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 inner_v=0 drive_i=0 lopen=1e-12
+.param vdd=1.2 range_pin=1 iload=1m cload=100p sense_v=1 sense_i=0 inner_v=0 drive_i=0 lopen=1e-12 onset_factor=0
 
 vvin VIN 0 {vdd}
 
@@ -13,8 +13,10 @@ ren EN_SOURCE EN 1k
 vrange RANGE_SOURCE 0 {range_pin*vdd}
 rrange RANGE_SOURCE RANGE 1k
 
-xdut VIN 0 VOUT VOUT VOUT SENSE VREF EN RANGE EA_OUT DRIVE didcot_rail_split
-bload VOUT 0 i={iload}*tanh(v(VOUT)/0.1)
+xdut VIN 0 VOUT VOUT MASTER_OUT SENSE VREF EN RANGE EA_OUT DRIVE didcot_rail_split
+vmaster MASTER_OUT VOUT 0
+vload LOAD 0 dc {iload}
+bload VOUT 0 i=v(LOAD)*tanh(v(VOUT)/0.1)
 cload VOUT 0 {cload}
 
 * probes, each a series voltage source and a current source on its load side
@@ -24,15 +26,45 @@ iprobe_sense 0 SENSE dc 0 ac {sense_i}
 vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
 iprobe_drive 0 DRIVE dc 0 ac {drive_i}
 
+* a nonzero onset_factor puts the load at that multiple of the handover, found by the deck's own sweep
+vonset ONSET 0 {onset_factor}
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
 op
+
+* vectors stay with their plot, so the flags that outlive the sweep are variables
+let onset_factor = v(ONSET)
+set onset_factor = "$&onset_factor"
+set onset_found = 1
+if $onset_factor gt 0
+
+  * load at which the master carries 10 %, found only where the master is under 10 % at the
+  * first step and over it at the last, and the sweep reached its last point
+  set onset_found = 0
+  dc vload 0 3m 0.05m
+  let last = length(v(LOAD)) - 1
+  let excess = i(vmaster) - 0.1 * v(LOAD)
+  let crossed = abs(v(LOAD)[last] - 3m) le 1u and excess[1] lt 0 and excess[last] gt 0
+  if crossed
+    meas dc onset_load when excess=0 rise=1
+    let onset_ma = 1e3 * onset_load
+    print onset_ma
+    let onset_target = $onset_factor * onset_load
+    alterparam iload=$&onset_target
+    reset
+    op
+    let judged_ma = 1e3 * v(LOAD)
+    print judged_ma
+    set onset_found = 1
+  end
+end
 let vout_dc = v(VOUT)
 let supply = -i(vvin)
-if abs(vout_dc - 0.9) le 0.036 and supply gt 10u
+if $onset_found eq 1 and abs(vout_dc - 0.9) le 0.036 and supply gt 10u
 
   * sense probe; the voltage run also gives the closed-loop transfer from SENSE to VOUT, whose
   * poles are the loop's own

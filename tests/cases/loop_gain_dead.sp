@@ -11,3 +11,4 @@ vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
 iprobe_drive 0 DRIVE dc 0 ac {drive_i}
 evout VOUT 0 DRIVE 0 1
 r1 SENSE 0 1meg
+vonset ONSET 0 0

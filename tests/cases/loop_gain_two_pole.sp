@@ -16,3 +16,4 @@ iprobe_sense 0 SENSE dc 0 ac {sense_i}
 vprobe_inner DRIVE EA_OUT dc 0 ac {inner_v}
 iprobe_drive 0 DRIVE dc 0 ac {drive_i}
 evout VOUT 0 DRIVE 0 1
+vonset ONSET 0 0
