@@ -1163,6 +1163,244 @@ Miller capacitor fault
    fault is now aimed at phase_margin_full, which a loop-gain run at one
    corner judges, rather than at the model bench.
 
+Enable clamp, floor and tail boost, not in this release
+-------------------------------------------------------
+
+Four parts were added to the error amplifier and drawn: a clamp that holds
+EA_OUT at its working level while READY is low, the READY latch, a floor
+under EA_OUT, and a tail boost switched by a comparator of FB against VREF.
+The push-pull stage held GATE_SLAVE at VIN while READY was low. They are not
+in the macro. In the whole ``signoff run signoff/didcot_rail.toml -j 8`` on
+commit db606a8, which had them with the ATPS enabled by READY, two rows that
+the damping release meets were missed:
+
+- ringing_full read 2.041 mV at fast, RANGE=1, 0 mA, 100 pF, 85 C, against
+  1.841 mV before.
+- load_step over the mismatch samples gave no figure at sample 26, because
+  VOUT still swung 73.7 mV peak to peak in the last window, 20 us after the
+  step back to 0.1 mA. The tail boost switches on in the overshoot of that
+  step, and the likely cause is that with that sample's offset the boost
+  and the loop keep trading the rail. No run isolated it.
+
+The same run met enable_cycle at every point and still missed supply_dip
+(1.068 V at fast, 85 C, 0.8 V dip, 1 mA, 100 pF) and the 5 mA overload at
+RANGE=0 (316.6 mV at slow, -20 C). Its spec check took 2,351 s against
+1,347 s for the damping release, so the whole CI run would also have passed
+the 30 minutes. The parts are described below as they were measured. Figures
+marked "schematic" come from single ngspice runs of decks written for the
+case on the schematic netlists of the whole macro. The others come from
+``signoff sim`` runs of signoff/didcot_rail.toml on the extracted core with
+the bias and the pass cell from their schematics, and the ATPS of the
+damping release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Behaviour
+   * - Clamp
+     - MCREF, MCREPLICA, MCUNIT, MCLAMP, MCOFF
+     - a source follower of four fingers whose replica stands on a mirror
+       unit fed by a long PMOS, so EA_OUT rests at one mirror gate-source
+       voltage with the mirror's four units as its load (XM18) and the
+       follower sources far more as EA_OUT falls below it; off once READY
+       is high
+   * - READY
+     - MRRESET, MRTRIP, MRSENSE, MRHOLD, MRINVP, MRINVN
+     - cleared while EN is low; set when a mirror unit on EA_OUT outruns
+       half the clamp's reference current, then held by MRHOLD until EN
+       falls
+   * - Floor
+     - MFREF, MFSENSE, MFDIODE, MFMIRROR, MFUPDIODE, MFBLEED, MFUP
+     - a short NMOS on EA_OUT against about 200 nA; the shortfall is
+       mirrored 64 times into EA_OUT
+   * - Tail boost
+     - MDTAIL, MDFB, MDREF, MDDIODE, MDOUT, MBINVP, MBINVN, MBOOST, MBOOSTSW
+     - a comparator pair with its own 0.5 uA tail and a 2:3 mirror, so
+       FLAG rises once FB is 10 to 15 mV above VREF, and a 40u/1u PMOS
+       switched onto TAIL
+
+A boost detector on the amplifier's own pair latched dead
+   The first cut read FB's share of the tail from a copy of the mirror
+   current and compared it with a tenth of the tail. At slow (both
+   temperatures) and fast, 85 C the operating point settled with the boost
+   on, EA_OUT at 1.07 to 1.20 V and VOUT at 0 V (schematic). With FB low,
+   the switch XM15 in the diode branch passed only a few uA at a mirror
+   voltage of 0.61 V, the rest of the boosted tail spilled into the output
+   side, and the detector read the small FB-side share as FB high. The
+   boost now has its own comparator pair, so its state does not depend on
+   the amplifier that it drives.
+
+The floor's output mirror leaked into EA_OUT
+   The first floor mirrored its shortfall through an 8u/1u NMOS and a
+   16-times 0.5u PMOS. Their leakage with the floor idle moved VOUT at fast,
+   85 C, RANGE=1, no load from 0.9024 to 0.8789 V, and removing MFUP alone
+   restored 0.9024 V (schematic operating points). The NMOS mirror is now
+   2 um long, the PMOS 1 um, and MFBLEED (about 40 nA from IBIAS) holds
+   FLOOR_UP at VIN against the leakage. VOUT then read 0.9023 V there, and
+   at the five corners at 0 and 20 mA (RANGE=1) and 2 mA (RANGE=0) it moved
+   by at most 0.1 mV against the circuit before this release (schematic).
+
+The floor's replica sat too low
+   Four mirror units on EA_OUT against 37 nA engaged only at 0.135 V at
+   typical in a DC sweep with EA_OUT forced (schematic), well under
+   EA_OUT's 0.324 V at the slave's 2 mA, so the current density of the
+   sense units was raised about fivefold. A fixed ratio cannot follow EA_OUT at 2 mA over the corners,
+   because the slave's gate sits at 0.24 V at slow and 0.63 V at fast, so
+   EA_OUT at 2 mA lies 112 mV under the mirror level at slow, -20 C and
+   31 mV under it at fast, 85 C. The ratio is set where that distance is
+   largest, and with the final sense device the floor lies 31 mV under
+   EA_OUT at 2 mA there and 124 to 239 mV under it elsewhere (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - EA_OUT at 2 mA, RANGE=0
+        - Floor onset
+      * - typical, 27 C
+        - 0.324 V
+        - 0.192 V
+      * - slow, -20 C
+        - 0.297 V
+        - 0.266 V
+      * - slow, 85 C
+        - 0.332 V
+        - 0.188 V
+      * - fast, -20 C
+        - 0.314 V
+        - 0.190 V
+      * - fast, 85 C
+        - 0.353 V
+        - 0.114 V
+
+The floor rang against the loop through EA_OUT
+   With one sense unit against 50 nA and a mirror of 8 times 32, EA_OUT
+   swung between 0.145 and 0.28 V at about 2 MHz through a 5 mA overload
+   at RANGE=0 (typical, -20 C, 100 pF, a copy of the extracted run) and
+   between 0.165 and 0.222 V in the 0.8 V supply dip (schematic). The floor
+   is a loop of about 256 uS into the 7.2 pF at EA_OUT, so its unity gain
+   lay near 6 MHz, above the 2 MHz pole of the FLOOR node with the 4u/2u
+   mirror on it. Four sense units against 200 nA with a mirror of 2 times
+   32 cut the gain to 64 and move the FLOOR pole well above the unity gain.
+   EA_OUT then held at 0.221 V without ringing through the same overload
+   (schematic).
+
+The floor's sense gate cost the slow master-path pair
+   With the sense drawn as four 1u/4u units, loop_gain at slow read
+   phase_margin_full 44.906 degrees (85 C, 0.5 mA, 100 pF, a damping ratio
+   of 0.419 at 4.55 MHz) and phase_margin_handover 44.962 degrees (0.25 mA,
+   100 pF), against 45.46 in the damping release. On copies of the first
+   point's extracted netlist, removing the sense device gave 45.164
+   degrees, removing the clamp 44.922, and moving the comparator's gate
+   from FB to VREF 44.581. The sense is now one 4u/1u device with a
+   quarter of the units' gate area and four times their W/L, which lowered
+   the floor's onset by 25 to 45 mV (the table above gives the final
+   onsets). A 1u/1u device had put the onset at slow, -20 C at 0.326 V,
+   above EA_OUT at 2 mA.
+
+VIN returning from 0.8 V still overshoots
+   With the floor and the boost, supply_dip_peak at typical read 1.022 to
+   1.056 V for the 0.8 V dips at 1 mA and 0.958 to 1.014 V at 10 mA, and
+   0.905 to 0.937 V for the 1.0 V dips, against 1.126 V before. In a
+   schematic run at typical, 27 C, 1 mA, CL 0, with the floor of one sense
+   unit, EA_OUT stood at the floor
+   through the dip and had climbed to 0.39 V, its level at 1 mA, by the
+   time VIN reached 0.995 V, with GATE_SLAVE at 0.43 V. GATE_MASTER was
+   still at 0.20 V, and VOUT followed VIN to 1.024 V until the master let
+   go. The boost tripped only once VIN reached about 0.99 V, because the
+   comparator's tail, like the amplifier's, needs about 0.1 V above FB plus
+   a source-gate voltage. It then drove EA_OUT to 0.70 V, and once the
+   master turned off VOUT fell to 0.556 V before it recovered. The release
+   of GATE_MASTER sets this peak, so the row stays open for the ATPS that
+   holds the master on READY.
+
+Overload at RANGE=0 recovers through an inverted amplifier
+   With FB far below VREF the input device on FB has little drain headroom
+   over the mirror, part of the tail current moves to the device on VREF,
+   and EA_OUT is pushed up although VOUT is low. After a 5 mA overload at
+   RANGE=0 (typical, -20 C, 100 pF, schematic) VOUT rose at about 0.7 V/us
+   after the load fell, while EA_OUT climbed from the floor's 0.221 V to
+   0.38 V and turned the slave down. overload_release_economy reads
+   141.6 mV there with the final floor, and read 222.1 mV while the floor
+   rang. At slow, -20 C, where the floor lies closest to EA_OUT's level at
+   2 mA, it reads 316.6 mV with the final sense device, so the row stays
+   open.
+
+VREF ramp from 0 V
+   With VREF rising from 0 to 0.5 V over 100 us after EN (typical, 1 mA,
+   CL 0, schematic), VOUT led 1.8 VREF by 197.4 mV at 5.06 us, where VREF
+   was about 15 mV, by 79.7 mV at 20 us and by less than 2 mV from 50 us
+   on. It is the same missing drain headroom of the input device on FB,
+   here with FB under 0.15 V. A cure needs a lower mirror or an NMOS input
+   stage beside the PMOS pair, which is not a change to this release, and
+   no row covers a VREF ramp.
+
+The core grew by a third
+   The five rows above the error amplifier raised its block from 40.1 to
+   99.1 um and the core from 25,494 to 38,971 um2 with Cm in two rows of
+   four. Cm in one row of eight brought the core to 33,941 um2 with the
+   final floor. The space above the push-pull stage and the ATPS is still
+   empty, so placing the new rows beside the amplifier is where the area
+   can be recovered.
+
+Slave-sense ATPS, not in this release
+-------------------------------------
+
+An ATPS that compares a 1:80 copy of the slave's current with I0 was built
+on the schematic and drawn, and is the fourth recorded attempt at the
+handover row. It is not in the macro, because on the extracted core it
+missed two rows that the damping release meets. The circuit was: the slave
+as 80 fingers of 0.6 um, one finger as the copy, a 2u/0.5u cascode biased
+from a matched diode on SLAVE_OUT that carries I0, I0 of 3.5 uA sunk on
+COMPARE, a GATE_MASTER diode of 15u (master mirror 32, so G = kM/N = 24),
+one push-pull input unit on EA_OUT pulling COMPARE down, the twelve COMPARE
+capacitors, and a 2.9 pF ramp that drives a 20u/1u sink on COMPARE at each
+RANGE edge. The figures below come from ``signoff sim`` runs of single
+benches on its extracted core, with the bias and the pass cell from their
+schematics.
+
+Handover and load step
+   The handover read 0.257 to 0.702 mA over every corner (slow, -20 C to
+   fast, 85 C) and 0.343 to 0.772 mA over the 30 mismatch samples at
+   typical, so the row and its mismatch row were met. The load step over
+   the mismatch samples read 73.2 to 122.4 mV of undershoot at typical, because
+   COMPARE now rests at VSS at 0.1 mA and the cliff of the damping release
+   is gone.
+
+RANGE edges
+   range_change met both rows at typical and fast (at most 22.6 mV of
+   deviation and 0.82 mV of settling) and missed settling at slow, -20 C,
+   2 mA (15.1 mV, 13.8 mV resistive), where the ramp is slowest and the
+   master hands over 4 to 6 us after RANGE falls.
+
+Without the COMPARE capacitors the master path oscillates
+   With the twelve capacitors removed, loop_gain at typical, RANGE=1, CL 0,
+   -20 C read -16.5 to -37.7 degrees from 0.5 to 2 mA, with a growing pair
+   at 31 to 52 MHz. With them the points read 53 to 90 degrees.
+
+Overshoot while the master lets go
+   Once the slave is cut off, only I0 discharges COMPARE. With no input on
+   EA_OUT the overshoot at typical, -20 C read 145.7 mV. One 1u/4u input
+   unit on COMPARE cut it to 83.9 mV, and the overshoot at slow, -20 C read
+   195.8 to 198.4 mV with I0 at 3.5 uA.
+
+Mid-load margins and full load, why it was held back
+   phase_margin_handover read 27.5 degrees at typical, 5 mA, 100 pF and
+   40.8 and 44.2 degrees at 10 and 2 mA, against 52.9 degrees in the damping
+   release. Above the handover the slave carries at least N I0, more than
+   before, and with the master path held off by 1 nF on GATE_MASTER the
+   5 mA, 100 pF point still read 44.2 degrees, so the Miller loop through
+   the push-pull stage is at its limit at that slave current. At slow,
+   RANGE=1, 20 mA the loop gain never reached 0 dB, and output_voltage read
+   VOUT at 0.8828 V with EA_OUT at 0.083 V at -20 C, CL 0. The likely limit
+   is the 0.5u/1u COMPARE diode at about 10 uA, whose gate voltage takes the
+   cascode out of saturation. A wider COMPARE diode with its pull-down at
+   the same ratio, and a push-pull bias that grows with the load, were not
+   run. Both rows are binding or met, so the slave-sense ATPS stays out
+   until they hold.
+
 Testbenches
 -----------
 

@@ -70,15 +70,17 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 | 20 uA, 1 us load pulse, 50 ps steps from the pulse to the end, peak to peak 300 to 500 ns after it | ringing |
 | unwrapped phase on both probes, net -180 degree crossings at a gain of 1 or more, no margin where the gain is still 1 or more at 1 GHz; the least-damped closed-loop pair from a vector fit of the transfer from SENSE to VOUT | loop_gain |
 | a figure only where the swept load reached its last value; the handover as a bound where it lies outside the sweep | load_regulation, handover |
+| the same kick and window at the end of the run, and before RANGE rises in range_change; the run ends in the state it starts from, so its first level is checked on the coarse steps | range_change, enable_cycle, supply_dip, overload |
+| at the onset, the load set to 0.9, 1.0, 1.2 or 1.5 times the handover that the deck's own DC sweep finds, and no figure where the sweep does not cross 10 % | loop_gain (phase_margin_onset) |
 
 ## Results
 
-The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 (the damping release), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. The run's last line was `SIGNOFF OPEN didcot_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 27 of 29 items of the spec check passed and both planted faults caught. The two failures are the handover row and the load step over the mismatch samples, both listed in signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). Every point gave a figure.
+The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit ee5b9a1 (the event release's circuit, which is the damping release's circuit with the new testbenches and rows), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 36 of 45 items in 1,704 s, and both planted faults were caught. The nine failures are the handover and its mismatch row, the load step over the mismatch samples, phase_margin_onset, the two range_change band rows, enable_cycle_peak_full, supply_dip_peak and a pending row that no longer failed, which was then removed. Every failing row is listed in signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because three of its 48 points gave no figure and signoff then wrote none of its values. Its lowest printed figure was 44.2 degrees (slow, 85 C, 1.5 times the handover, 100 pF), and at the three typical points at CL 0 the closed-loop fit found a 2.08 MHz pair at one order only and did not decide.
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 45.46 | 50.59 | 75.45 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.01 | 50.15 | 79.17 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.01 | 50.15 | 75.85 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
 | `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.62 | 122.4 | 143.4 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
 | `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.76 | 29.31 | 38.46 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
 | `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.31 | 122.3 | 132.1 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
@@ -106,6 +108,21 @@ The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 00805
 | `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04460 | 1.347 | 1.810 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
 | `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 53.56 | 242.9 | 242.9 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 13 | extracted core, bias and pass cell from schematics | missed |
 | `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 20.42 | 30.23 | 30.23 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 29 | extracted core, bias and pass cell from schematics | met |
+| `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05000 | 0.05000 | 0.8963 | mA | typical, RANGE=1, -20 C, sample 22 | extracted core, bias and pass cell from schematics | missed |
+| `phase_margin_onset` (project) | Phase margin at 0.9, 1.0, 1.2 and 1.5 times the handover that the deck's own sweep finds, RANGE=1, CL 0 and 100 pF | at least 45 |  |  |  | deg |  | extracted core, bias and pass cell from schematics | not run |
+| `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.619 | 814.4 | 840.8 | mV | slow, 2 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `range_change_band_resistive` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 450 ohm load, CL 0 and 100 pF | at most 36 | 109.6 | 382.0 | 492.7 | mV | slow, 2 mA, CL 0, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | missed |
+| `range_change_settling` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 9 | 0.05290 | 0.8259 | 2.974 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `range_change_settling_resistive` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 450 ohm load, CL 0 and 100 pF | at most 9 | 0.06590 | 0.3047 | 1.357 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_peak_full` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at most 0.936 | 0.9091 | 0.9562 | 0.9664 | V | fast, RANGE=1, 1 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `enable_cycle_peak_economy` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=0, 1 mA, CL 0 and 100 pF | at most 0.936 | 0.9159 | 0.9298 | 0.9318 | V | fast, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_full` (project) | Lowest VOUT through the EN pulses, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at least -0.05 | -4.932e-05 | -4.932e-05 | 0.0001909 | V | typical, RANGE=1, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_economy` (project) | Lowest VOUT through the EN pulses, RANGE=0, 1 mA, CL 0 and 100 pF | at least -0.05 | -4.354e-05 | -4.354e-05 | 0.0001762 | V | typical, RANGE=0, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `supply_dip_peak` (project) | Peak VOUT after VIN returns from 5 us at 1.0 or 0.8 V, RANGE=1, 1 and 10 mA, CL 0 and 100 pF | at most 0.936 | 0.9045 | 1.132 | 1.137 | V | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, dip_v=0.8 | extracted core, bias and pass cell from schematics | missed |
+| `overload_release_full` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 30 mA ends, RANGE=1, 1 mA base, CL 0 and 100 pF | at most 200 | 58.65 | 103.7 | 179.8 | mV | slow, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_release_economy` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 5 mA ends, RANGE=0, 1 mA base, CL 0 and 100 pF | at most 200 | 12.68 | 54.03 | 118.4 | mV | slow, RANGE=0, 1 mA, CL 100 pF, -20 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_full` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 30 mA overload ends, RANGE=1, CL 0 and 100 pF | at most 36 | 0.3915 | 0.7606 | 1.019 | mV | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_economy` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 5 mA overload ends, RANGE=0, CL 0 and 100 pF | at most 36 | 0.3876 | 0.5872 | 0.8270 | mV | slow, RANGE=0, 1 mA, CL 0, 85 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
 | `model_unity_gain` (project) | Unity-gain frequency that the model takes from the loop gain at 0.1 mA, RANGE=1, 100 pF | 600000 to 1.6e+06 | 6.772e+05 | 9.201e+05 | 1.315e+06 | Hz | slow | model against extracted core | met |
 | `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.01 | 100.8 | 129.3 | mV | slow | model against extracted core | met |
 
@@ -140,7 +157,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit ee5b9a1 took 1,704 s for its spec check and 64 s for its two planted faults, 29 min 29 s of wall time and 231 CPU-minutes of user time, with no other simulation on the machine. Its four event testbenches, the onset points and the handover over the mismatch samples add 276 runs to the damping release's, 56 CPU-minutes by the times of their run folders. With the enable clamp, floor and tail boost in the error amplifier (commit db606a8, not in the macro) the same spec check took 2,351 s. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
