@@ -20,8 +20,9 @@ cload VOUT 0 {cload}
 vpulse pulse 0 pwl(0 0 200n 0 210n 20u 1.21u 20u 1.22u 0)
 bpulse VOUT 0 i=v(pulse)*tanh(v(VOUT)/0.1)
 
-* 50 ps steps from the pulse to the end
-vfine fine 0 pwl(0 0 190n 0 200n 1)
+* 50 ps steps from just before the falling edge to the end, so the edge that leads into the
+* judged window is the kick that is resolved
+vfine fine 0 pwl(0 0 1.19u 0 1.2u 1)
 nfine fine fine_step
 .include benches/instruments/step_bound.spice
 

@@ -1445,6 +1445,18 @@ Oscillating runs cost ten times the time
    from there. It then prints that error and no ripple. The judged windows
    were also cut from 300 to 250 ns of fine steps.
 
+Fine steps in the ringing deck
+   The ringing deck held 50 ps steps from the pulse's rising edge to the
+   end, 1.52 us of them, and took 2,209 CPU-seconds at typical alone, about
+   half of the whole run. Only the 200 ns window that starts 300 ns after
+   the falling edge is judged, so the fine steps now start 10 ns before the
+   falling edge, and that edge is the kick that the window sees. At
+   typical, on the extracted core with the bias and the pass cell from
+   their schematics, the 20 points read the same ringing within 0.3 uV
+   (the largest 1.2887 and 1.2885 mV, RANGE=1, no load, 100 pF, 85 C) in
+   964 CPU-seconds. The excursion over the pulse (response_mv) is still
+   printed, from the coarse steps, and no row reads it.
+
 Sweeps that stop early
    ngspice ends a DC sweep at the first point that fails to converge, keeps
    the points before it and carries on with the control block. A
