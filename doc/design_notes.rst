@@ -1401,6 +1401,83 @@ Mid-load margins and full load, why it was held back
    run. Both rows are binding or met, so the slave-sense ATPS stays out
    until they hold.
 
+Supply-dip comparator, not in this release
+------------------------------------------
+
+The tail boost of the held-back error amplifier tripped only once VIN had
+returned to about 0.99 V, because its PMOS comparator needs the same
+headroom as the amplifier's own pair. A comparator with an NMOS input pair
+works from a VIN of 0.8 V, so it was tried as the third attempt at
+supply_dip_peak. Its pair (4u/1u on FB, 5.6u/1u on VREF, so it trips about
+10 mV above VREF in weak inversion) drives a PMOS mirror load, and its
+output turns on a PMOS switch from VIN. It was added as a subcircuit at the
+macro level to copies of the supply_dip decks that signoff wrote for the
+extracted core, with the bias and the pass cell from their schematics, at
+RANGE=1, 1 mA, CL 0 and a 0.8 V dip. It was not drawn, and it is not in
+the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparator tail
+     - Switch
+     - Peak VOUT
+     - Least VOUT after the peak
+   * - typical, 85 C
+     - none
+     - none
+     - 1.132 V
+     - 0.802 V
+   * - typical, 85 C
+     - 0.5 uA
+     - 2u/0.5u onto EA_OUT
+     - 1.038 V
+     - 0.447 V
+   * - typical, 85 C
+     - 0.5 uA
+     - 8u/0.5u onto EA_OUT
+     - 1.011 V
+     - 0.252 V
+   * - typical, 85 C
+     - 2 uA
+     - 2u/0.5u onto EA_OUT
+     - 1.032 V
+     - 0.445 V
+   * - typical, 85 C
+     - 2 uA
+     - 2u/0.5u onto EA_OUT, 4u/0.5u onto GATE_SLAVE, 20u/0.5u onto
+       GATE_MASTER
+     - 1.024 V
+     - 0.649 V
+   * - fast, 85 C
+     - none
+     - none
+     - 1.137 V
+     -
+   * - fast, 85 C
+     - 2 uA
+     - 2u/0.5u onto EA_OUT
+     - 1.040 V
+     - 0.497 V
+   * - fast, 85 C
+     - 2 uA
+     - the three switches above
+     - 1.042 V
+     - 0.633 V
+
+The comparator changed state about 150 ns after FB passed its threshold
+(typical, 85 C, VIN near 0.93 V), and VOUT had followed VIN past 0.936 V
+by then. VIN rises at 0.4 V/us, so the rail gains 18 mV from the threshold
+to the row's bound in about 45 ns, and the comparator, EA_OUT and both
+gates must all move within that time. Once the switches had turned the
+pass devices off, nothing pulled EA_OUT or the gates back at the same
+rate, and VOUT fell to between 0.25 and 0.65 V before the loop recovered.
+A comparator fast enough for the first part, with a release as fast as its
+attack, was not found, so the row stays in signoff/pending with three
+recorded attempts (the floor and the tail boost above, and the two forms of
+this comparator).
+
 Testbenches
 -----------
 
