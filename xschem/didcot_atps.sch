@@ -101,7 +101,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MNANDP2 l=0.13u w=0.5u ng=1 m=
 C {lab_pin.sym} 180 -600 0 0 {name=l61 lab=RANGE}
 C {lab_pin.sym} 220 -630 0 1 {name=l62 lab=VIN}
 C {lab_pin.sym} 220 -600 0 1 {name=l63 lab=VIN}
-C {lab_pin.sym} 220 -570 0 1 {name=l64 lab=OFF}
+C {lab_pin.sym} 220 -570 0 1 {name=l64 lab=NAND_MID}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MNANDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -600 0 0 {name=l65 lab=EN}
 C {lab_pin.sym} 420 -630 0 1 {name=l66 lab=OFF}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 580 -600 0 0 {name=l69 lab=RANGE}
 C {lab_pin.sym} 620 -630 0 1 {name=l70 lab=STACK}
 C {lab_pin.sym} 620 -600 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 -570 0 1 {name=l72 lab=VSS}
-T {OFF = not (EN and RANGE), static levels} 0 -520 0 0 0.2 0.2 {}
+T {OFF = not (EN and (RANGE or not DONE)), static levels} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MINVP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l73 lab=OFF}
 C {lab_pin.sym} 820 -630 0 1 {name=l74 lab=VIN}
@@ -258,3 +258,98 @@ C {lab_pin.sym} 1820 920 0 1 {name=l186 lab=VSS}
 C {lab_pin.sym} 1820 950 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 1820 980 0 1 {name=l188 lab=VSS}
 T {gate capacitors on COMPARE, small in depletion so a step is fast, large above threshold so the master path is slow} 800 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MNANDP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -600 0 0 {name=l1000 lab=DONE_B}
+C {lab_pin.sym} 1220 -630 0 1 {name=l1001 lab=NAND_MID}
+C {lab_pin.sym} 1220 -600 0 1 {name=l1002 lab=VIN}
+C {lab_pin.sym} 1220 -570 0 1 {name=l1003 lab=OFF}
+T {ramp not finished keeps the ATPS on} 1240 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MNANDN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -600 0 0 {name=l1004 lab=DONE_B}
+C {lab_pin.sym} 1420 -630 0 1 {name=l1005 lab=STACK}
+C {lab_pin.sym} 1420 -600 0 1 {name=l1006 lab=VSS}
+C {lab_pin.sym} 1420 -570 0 1 {name=l1007 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MRAMPUP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -1000 0 0 {name=l1008 lab=IBIAS}
+C {lab_pin.sym} 20 -1030 0 1 {name=l1009 lab=VIN}
+C {lab_pin.sym} 20 -1000 0 1 {name=l1010 lab=VIN}
+C {lab_pin.sym} 20 -970 0 1 {name=l1011 lab=UP}
+T {1 uA, a copy of IBIAS, charges RAMP} 40 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=MUPSWITCH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -1000 0 0 {name=l1012 lab=RANGE}
+C {lab_pin.sym} 220 -1030 0 1 {name=l1013 lab=UP}
+C {lab_pin.sym} 220 -1000 0 1 {name=l1014 lab=VIN}
+C {lab_pin.sym} 220 -970 0 1 {name=l1015 lab=RAMP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MRAMPDIODE l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -1000 0 0 {name=l1016 lab=RAMP}
+C {lab_pin.sym} 420 -1030 0 1 {name=l1017 lab=RAMP}
+C {lab_pin.sym} 420 -1000 0 1 {name=l1018 lab=VSS}
+C {lab_pin.sym} 420 -970 0 1 {name=l1019 lab=DIODE_SOURCE}
+T {bias device's size, so its overdrive tracks I0 times the bias resistor} 440 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1000 0 0 {name=MDIODEON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -1000 0 0 {name=l1020 lab=ON}
+C {lab_pin.sym} 620 -1030 0 1 {name=l1021 lab=DIODE_SOURCE}
+C {lab_pin.sym} 620 -1000 0 1 {name=l1022 lab=VSS}
+C {lab_pin.sym} 620 -970 0 1 {name=l1023 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1000 0 0 {name=MDIODERANGE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -1000 0 0 {name=l1024 lab=RANGE}
+C {lab_pin.sym} 820 -1030 0 1 {name=l1025 lab=DIODE_SOURCE}
+C {lab_pin.sym} 820 -1000 0 1 {name=l1026 lab=VSS}
+C {lab_pin.sym} 820 -970 0 1 {name=l1027 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MSINK l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -1000 0 0 {name=l1028 lab=RAMP}
+C {lab_pin.sym} 1020 -1030 0 1 {name=l1029 lab=COMPARE}
+C {lab_pin.sym} 1020 -1000 0 1 {name=l1030 lab=VSS}
+C {lab_pin.sym} 1020 -970 0 1 {name=l1031 lab=VSS}
+T {16 diodes, 16 uA against I0 of 7 uA} 1040 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1000 0 0 {name=MRAMPCAP l=20u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l1032 lab=RAMP}
+C {lab_pin.sym} 1220 -1030 0 1 {name=l1033 lab=VSS}
+C {lab_pin.sym} 1220 -1000 0 1 {name=l1034 lab=VSS}
+C {lab_pin.sym} 1220 -970 0 1 {name=l1035 lab=VSS}
+T {ramp capacitor} 1240 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MDETECT l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1000 0 0 {name=l1036 lab=RAMP}
+C {lab_pin.sym} 1420 -1030 0 1 {name=l1037 lab=DONE_B}
+C {lab_pin.sym} 1420 -1000 0 1 {name=l1038 lab=VSS}
+C {lab_pin.sym} 1420 -970 0 1 {name=l1039 lab=VSS}
+T {trips at 0.75 of the diode's final current} 1440 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MDETECTUP l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l1040 lab=IBIAS}
+C {lab_pin.sym} 1620 -1030 0 1 {name=l1041 lab=VIN}
+C {lab_pin.sym} 1620 -1000 0 1 {name=l1042 lab=VIN}
+C {lab_pin.sym} 1620 -970 0 1 {name=l1043 lab=DONE_B}
+T {1.5 uA} 1640 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1300 0 0 {name=MHOLD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -1300 0 0 {name=l1044 lab=ON}
+C {lab_pin.sym} 20 -1330 0 1 {name=l1045 lab=VIN}
+C {lab_pin.sym} 20 -1300 0 1 {name=l1046 lab=VIN}
+C {lab_pin.sym} 20 -1270 0 1 {name=l1047 lab=HOLD_MID}
+T {holds RAMP at VIN once the ATPS is off in economy} 40 -1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=MHOLD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -1300 0 0 {name=l1048 lab=RANGE}
+C {lab_pin.sym} 220 -1330 0 1 {name=l1049 lab=HOLD_MID}
+C {lab_pin.sym} 220 -1300 0 1 {name=l1050 lab=VIN}
+C {lab_pin.sym} 220 -1270 0 1 {name=l1051 lab=RAMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1300 0 0 {name=MFALLREF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -1300 0 0 {name=l1052 lab=IBIAS}
+C {lab_pin.sym} 420 -1330 0 1 {name=l1053 lab=VIN}
+C {lab_pin.sym} 420 -1300 0 1 {name=l1054 lab=VIN}
+C {lab_pin.sym} 420 -1270 0 1 {name=l1055 lab=FALL_BIAS}
+T {1 uA while the ATPS is on} 440 -1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1300 0 0 {name=MFALLDIODE l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -1300 0 0 {name=l1056 lab=FALL_BIAS}
+C {lab_pin.sym} 620 -1330 0 1 {name=l1057 lab=FALL_BIAS}
+C {lab_pin.sym} 620 -1300 0 1 {name=l1058 lab=VSS}
+C {lab_pin.sym} 620 -1270 0 1 {name=l1059 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1300 0 0 {name=MFALL l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -1300 0 0 {name=l1060 lab=FALL_BIAS}
+C {lab_pin.sym} 820 -1330 0 1 {name=l1061 lab=FALL}
+C {lab_pin.sym} 820 -1300 0 1 {name=l1062 lab=VSS}
+C {lab_pin.sym} 820 -1270 0 1 {name=l1063 lab=VSS}
+T {1 uA discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1300 0 0 {name=MFALLSWITCH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -1300 0 0 {name=l1064 lab=RANGE}
+C {lab_pin.sym} 1020 -1330 0 1 {name=l1065 lab=RAMP}
+C {lab_pin.sym} 1020 -1300 0 1 {name=l1066 lab=VSS}
+C {lab_pin.sym} 1020 -1270 0 1 {name=l1067 lab=FALL}
