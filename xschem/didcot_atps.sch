@@ -280,7 +280,7 @@ C {lab_pin.sym} 180 -1000 0 0 {name=l1012 lab=RANGE}
 C {lab_pin.sym} 220 -1030 0 1 {name=l1013 lab=UP}
 C {lab_pin.sym} 220 -1000 0 1 {name=l1014 lab=VIN}
 C {lab_pin.sym} 220 -970 0 1 {name=l1015 lab=RAMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MRAMPDIODE l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MRAMPDIODE l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -1000 0 0 {name=l1016 lab=RAMP}
 C {lab_pin.sym} 420 -1030 0 1 {name=l1017 lab=RAMP}
 C {lab_pin.sym} 420 -1000 0 1 {name=l1018 lab=VSS}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 780 -1000 0 0 {name=l1024 lab=RANGE}
 C {lab_pin.sym} 820 -1030 0 1 {name=l1025 lab=DIODE_SOURCE}
 C {lab_pin.sym} 820 -1000 0 1 {name=l1026 lab=VSS}
 C {lab_pin.sym} 820 -970 0 1 {name=l1027 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MSINK l=16u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MSINK l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -1000 0 0 {name=l1028 lab=RAMP}
 C {lab_pin.sym} 1020 -1030 0 1 {name=l1029 lab=COMPARE}
 C {lab_pin.sym} 1020 -1000 0 1 {name=l1030 lab=VSS}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1220 -1030 0 1 {name=l1033 lab=VSS}
 C {lab_pin.sym} 1220 -1000 0 1 {name=l1034 lab=VSS}
 C {lab_pin.sym} 1220 -970 0 1 {name=l1035 lab=VSS}
 T {ramp capacitor} 1240 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MDETECT l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MDETECT l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -1000 0 0 {name=l1036 lab=RAMP}
 C {lab_pin.sym} 1420 -1030 0 1 {name=l1037 lab=DONE_B}
 C {lab_pin.sym} 1420 -1000 0 1 {name=l1038 lab=VSS}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 180 -1300 0 0 {name=l1048 lab=RANGE}
 C {lab_pin.sym} 220 -1330 0 1 {name=l1049 lab=HOLD_MID}
 C {lab_pin.sym} 220 -1300 0 1 {name=l1050 lab=VIN}
 C {lab_pin.sym} 220 -1270 0 1 {name=l1051 lab=RAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1300 0 0 {name=MFALLREF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1300 0 0 {name=MFALLREF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -1300 0 0 {name=l1052 lab=IBIAS}
 C {lab_pin.sym} 420 -1330 0 1 {name=l1053 lab=VIN}
 C {lab_pin.sym} 420 -1300 0 1 {name=l1054 lab=VIN}
