@@ -39,7 +39,7 @@ proc atps_draw {} {
     global pins size
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
-    set width 64.56
+    set width 117.0
     set height 37.0
     set top [expr {$height - 0.5}]
 
@@ -121,6 +121,10 @@ proc atps_draw {} {
     set track_enable 30.8
     set track_out 33.5
     set track_down 25.6
+    set track_bias 32.2
+    set track_range 32.8
+    set track_nand 34.1
+    set track_stack 34.7
     foreach dev [list $keepleft $keepright] {
         atps_drop $dev 0 $track_out
         atps_drop $dev 2 $track_out
@@ -158,9 +162,9 @@ proc atps_draw {} {
     atps_drop $inverterp 1 $track_on
     atps_drop $invertern 0 $track_on
     atps_drop $nandp 0 $track_off
-    atps_drop $nandp 2 $track_off
+    atps_drop $nandp 2 $track_nand
     atps_drop $nandn 2 $track_off
-    vwire metal2 [column $nandn 1] 24.9 [lindex [dict get $nandn col] 1] 0.2
+    atps_drop $nandn 1 $track_stack
     atps_drop $clamp 0 $track_compare
     atps_drop $switch 1 $track_source
 
@@ -221,11 +225,163 @@ proc atps_draw {} {
     vwire metal1 $inlink [headline $input] 31.2
     stack 1 4 $inlink 31.2
 
+    # ramp capacitor, two halves
+    set capa [atps_device xmrampcap_a $nmos 15 20 1 66.0 1.0]
+    set capb [atps_device xmrampcap_b $nmos 15 20 1 66.0 17.4]
+    ptap 64.0 0.2 [expr {$width - 0.2}] 0.64
+    ptap 64.4 16.6 86.8 17.04
+    ptap 64.4 33.0 86.8 33.44
+    ptapv 64.36 0.2 65.0 33.44
+    foreach k {0 1} {
+        atps_tie $capa $k 0.42
+        atps_tie $capb $k 16.82
+    }
+    gatestrap $capa
+    gatestrap $capb
+    set link [finger $capa 0]
+    via via1 $link [headline $capa]
+    via via1 $link [headline $capb]
+    vwire metal2 $link 13.0 [headline $capb]
+    via via2 $link 13.0
+
+    # long devices: sink, detector, fall mirror, ramp diode
+    set sink [atps_device xmsink $nmos 4 16 1 88.0 1.0]
+    set detect [atps_device xmdetect $nmos 0.5 16 1 88.0 5.8]
+    set falldiode [atps_device xmfalldiode $nmos 1 16 1 88.0 7.1]
+    set fall [atps_device xmfall $nmos 1 16 1 88.0 8.9]
+    set rampdiode [atps_device xmrampdiode $nmos 0.5 16 1 88.0 10.7]
+    set low [column $sink 0]
+    via via1 $low 0.42
+    vwire metal2 $low 0.42 [lindex [dict get $fall col] 1] 0.3
+    gatestrap $sink
+    gatestrap $detect
+    gatestrap $falldiode "" 104.66
+    gatestrap $fall
+    gatestrap $rampdiode 88.0
+    atps_tie $falldiode 1 [headline $falldiode]
+    atps_tie $rampdiode 0 [headline $rampdiode]
+    vwire metal2 [column $rampdiode 0] 10.45 [headline $rampdiode] 0.2
+    vwire metal2 [column $rampdiode 1] 10.45 11.25 0.2
+    vwire metal2 [column $detect 1] 5.75 6.5 0.2
+    vwire metal1 92.0 [lindex [dict get $falldiode head] 0] [lindex [dict get $fall head] 1]
+    foreach dev [list $sink $detect $rampdiode] {
+        via via1 97.0 [headline $dev]
+    }
+    vwire metal2 97.0 [headline $sink] 13.0
+    via via2 97.0 13.0
+
+    # escapes to the right, each to its own riser
+    set high [column $sink 1]
+    foreach dev [list $sink $detect $falldiode $fall $rampdiode] x {106.0 106.8 107.6 108.4 109.2} \
+        y [list $track_compare 13.7 14.4 15.1 15.8] {
+        lassign [dict get $dev col] lo hi
+        set mid [expr {($lo + $hi) / 2.0}]
+        hwire metal1 $mid $high $x
+        via via1 $x $mid
+        vwire metal2 $x $mid $y 0.2
+        via via2 $x $y
+    }
+
+    # switches and nand input in the substrate
+    set diodeswitch [atps_device xmdiodeswitch $nmos 1 0.13 2 111.0 1.0]
+    set fallswitch [atps_device xmfallswitch $nmos 0.5 0.13 1 113.0 1.5]
+    set nanddone [atps_device xmnanddone $nmos 0.5 0.13 1 114.4 1.5]
+    atps_tie $diodeswitch 0 0.42
+    atps_tie $diodeswitch 2 0.42
+    atps_tie $nanddone 0 0.42
+    atps_drop $diodeswitch 1 15.8
+    atps_drop $fallswitch 0 15.1
+    atps_drop $fallswitch 1 13.0
+    atps_drop $nanddone 1 $track_stack
+    set head [headline $diodeswitch]
+    atps_gate $diodeswitch 0 110.6
+    vwire metal1 110.6 $head 2.8
+    via via1 110.6 2.8
+    vwire metal2 110.6 2.8 $track_on 0.2
+    via via2 110.6 $track_on
+    rect metal1 [expr {[finger $diodeswitch 1] - 0.08}] [expr {$head - 0.1}] \
+        [expr {[finger $fallswitch 0] + 0.08}] [expr {$head + 0.1}]
+    vwire metal1 112.66 $head 2.8
+    via via1 112.66 2.8
+    vwire metal2 112.66 2.8 $track_range 0.2
+    via via2 112.66 $track_range
+    atps_gate $nanddone 0 115.7
+    vwire metal1 115.7 $head 2.8
+    via via1 115.7 2.8
+    vwire metal2 115.7 2.8 13.7 0.2
+    via via2 115.7 13.7
+
+    # pmos row in its own well, tops aligned
+    set row_top 31.0
+    set rampup [atps_device xmrampup $pmos 2 2 1 89.0 [expr {$row_top - 2}]]
+    set fallref [atps_device xmfallref $pmos 1 2 1 92.4 [expr {$row_top - 1}]]
+    set detectup [atps_device xmdetectup $pmos 1.9 2 1 95.8 [expr {$row_top - 1.9}]]
+    set upswitch [atps_device xmupswitch $pmos 0.5 0.13 1 99.6 [expr {$row_top - 0.5}]]
+    set hold [atps_device xmhold $pmos 0.5 0.13 2 101.2 [expr {$row_top - 0.5}]]
+    set nandpdone [atps_device xmnandpdone $pmos 0.5 0.13 1 103.4 [expr {$row_top - 0.5}]]
+    rect nwell 87.7 27.1 105.0 32.0
+    ntap 88.2 27.6 104.6 28.04
+    vwire metal1 88.4 27.82 $vin_high
+    hwire metal1 $vin_high 21.6 88.55 0.24
+    foreach dev [list $rampup $fallref $detectup] {
+        atps_tie $dev 1 27.82
+    }
+    atps_tie $hold 0 27.82
+    vwire metal2 [column $hold 1] 29.9 [lindex [dict get $hold col] 1] 0.2
+
+    # pmos wiring
+    set up 26.5
+    atps_drop $rampup 0 $up
+    atps_drop $upswitch 1 $up
+    hwire metal3 $up [column $rampup 0] [column $upswitch 1]
+    atps_drop $fallref 0 14.4
+    atps_drop $detectup 0 13.7
+    atps_drop $upswitch 0 13.0
+    atps_drop $hold 2 13.0
+    atps_drop $nandpdone 0 $track_nand
+    atps_drop $nandpdone 1 $track_off
+    gatestrap $rampup [lindex [dict get $rampup gate] 0] [lindex [dict get $detectup gate] 1]
+    set riser 92.04
+    vwire metal1 $riser [headline $rampup] 31.8
+    via via1 $riser 31.8
+    vwire metal2 $riser 31.8 $track_bias 0.36
+    via via2 $riser $track_bias
+    foreach dev [list $upswitch $hold] k {0 1} {
+        set x [finger $dev $k]
+        atps_gate $dev $k $x
+        vwire metal1 $x [headline $dev] 31.8
+        via via1 $x 31.8
+        vwire metal2 $x 31.8 $track_range 0.2
+        via via2 $x $track_range
+    }
+    atps_gate $hold 0 100.8
+    vwire metal1 100.8 [headline $hold] 31.8
+    via via1 100.8 31.8
+    vwire metal2 100.8 $track_on 31.8 0.2
+    via via2 100.8 $track_on
+    atps_gate $nandpdone 0 104.6
+    via via1 104.6 [headline $nandpdone]
+    vwire metal2 104.6 13.7 [headline $nandpdone] 0.2
+    via via2 104.6 13.7
+
+    # ramp tracks
+    hwire metal3 13.0 $link [column $fallswitch 1]
+    hwire metal3 13.7 [column $detectup 0] 115.7
+    hwire metal3 14.4 [column $fallref 0] 107.6
+    hwire metal3 15.1 108.4 [column $fallswitch 0]
+    hwire metal3 15.8 109.2 [column $diodeswitch 1]
+    via via3 17.0 $track_bias
+    hwire metal3 $track_bias 17.0 $riser
+    via via3 35.16 $track_range
+    hwire metal3 $track_range 35.16 112.66
+    hwire metal3 $track_nand [column $nandp 2] [column $nandpdone 0]
+    hwire metal3 $track_stack [column $nandn 1] [column $nanddone 1]
+
     # tracks
     hwire metal3 $track_ibias [column $bias 0] [column $enable 0]
-    hwire metal3 $track_on 23.84 41.1
-    hwire metal3 $track_off 31.03 39.29
-    hwire metal3 $track_compare [column $thresholdleft 0] [column $input 4]
+    hwire metal3 $track_on 23.84 110.6
+    hwire metal3 $track_off 31.03 [column $nandpdone 1]
+    hwire metal3 $track_compare [column $thresholdleft 0] 106.0
     hwire metal3 $track_source [column $switch 1] [column $input 3]
     hwire metal3 $track_enable 32.84 37.48
     hwire metal3 $track_out [column $keepleft 0] 45.7
