@@ -245,7 +245,7 @@ proc atps_draw {} {
     via via2 $link 13.0
 
     # long devices: sink, detector, fall mirror, ramp diode
-    set sink [atps_device xmsink $nmos 4 16 1 88.0 1.0]
+    set sink [atps_device xmsink $nmos 3.75 16 1 88.0 1.0]
     set detect [atps_device xmdetect $nmos 0.5 16 1 88.0 5.8]
     set falldiode [atps_device xmfalldiode $nmos 1 16 1 88.0 7.1]
     set fall [atps_device xmfall $nmos 1 16 1 88.0 8.9]
@@ -273,14 +273,26 @@ proc atps_draw {} {
     # escapes to the right, each to its own riser
     set high [column $sink 1]
     foreach dev [list $sink $detect $falldiode $fall $rampdiode] x {106.0 106.8 107.6 108.4 109.2} \
-        y [list $track_compare 13.7 14.4 15.1 15.8] {
+        y [list $track_compare 13.7 14.4 19.5 15.8] {
         lassign [dict get $dev col] lo hi
         set mid [expr {($lo + $hi) / 2.0}]
         hwire metal1 $mid $high $x
         via via1 $x $mid
         vwire metal2 $x $mid $y 0.2
-        via via2 $x $y
+        if {$dev ne $fall} {
+            via via2 $x $y
+        }
     }
+
+    # stop diode under the fall mirror, so RAMP rests just below the sink's threshold
+    set stop [atps_device xmstop $nmos 4 16 1 88.0 17.5]
+    gatestrap $stop 88.0
+    atps_tie $stop 0 [headline $stop]
+    hwire metal1 19.5 [column $stop 1] 108.4
+    via via1 108.4 19.5
+    via via1 97.5 [headline $stop]
+    vwire metal2 97.5 16.5 [headline $stop] 0.2
+    via via2 97.5 16.5
 
     # switches and nand input in the substrate
     set diodeswitch [atps_device xmdiodeswitch $nmos 1 0.13 2 111.0 1.0]
@@ -290,7 +302,7 @@ proc atps_draw {} {
     atps_tie $diodeswitch 2 0.42
     atps_tie $nanddone 0 0.42
     atps_drop $diodeswitch 1 15.8
-    atps_drop $fallswitch 0 15.1
+    atps_drop $fallswitch 0 16.5
     atps_drop $fallswitch 1 13.0
     atps_drop $nanddone 1 $track_stack
     set head [headline $diodeswitch]
@@ -319,7 +331,7 @@ proc atps_draw {} {
     set upswitch [atps_device xmupswitch $pmos 0.5 0.13 1 99.6 [expr {$row_top - 0.5}]]
     set hold [atps_device xmhold $pmos 0.5 0.13 2 101.2 [expr {$row_top - 0.5}]]
     set nandpdone [atps_device xmnandpdone $pmos 0.5 0.13 1 103.4 [expr {$row_top - 0.5}]]
-    rect nwell 87.7 27.1 105.0 32.0
+    rect nwell 87.7 25.6 105.0 32.0
     ntap 88.2 27.6 104.6 28.04
     vwire metal1 88.4 27.82 $vin_high
     hwire metal1 $vin_high 21.6 88.55 0.24
@@ -327,6 +339,15 @@ proc atps_draw {} {
         atps_tie $dev 1 27.82
     }
     atps_tie $hold 0 27.82
+
+    # trickle under the well tie, gate contacts below
+    set trickle [atps_device xmtrickle $pmos 0.5 10 1 88.25 26.5 1]
+    atps_tie $trickle 0 27.82
+    atps_drop $trickle 1 13.0
+    gatestrap $trickle
+    via via1 89.8 [headline $trickle]
+    vwire metal2 89.8 [headline $trickle] [headline $rampup] 0.2
+    via via1 89.8 [headline $rampup]
     vwire metal2 [column $hold 1] 29.9 [lindex [dict get $hold col] 1] 0.2
 
     # pmos wiring
@@ -359,16 +380,21 @@ proc atps_draw {} {
     via via1 100.8 31.8
     vwire metal2 100.8 $track_on 31.8 0.2
     via via2 100.8 $track_on
+    # DONE_B jogs over the stop diode's drain column
     atps_gate $nandpdone 0 104.6
     via via1 104.6 [headline $nandpdone]
-    vwire metal2 104.6 13.7 [headline $nandpdone] 0.2
-    via via2 104.6 13.7
+    vwire metal2 104.6 23.0 [headline $nandpdone] 0.2
+    via via2 104.6 23.0
+    hwire metal3 23.0 104.6 110.0
+    via via2 110.0 23.0
+    vwire metal2 110.0 13.7 23.0 0.2
+    via via2 110.0 13.7
 
     # ramp tracks
     hwire metal3 13.0 $link [column $fallswitch 1]
     hwire metal3 13.7 [column $detectup 0] 115.7
     hwire metal3 14.4 [column $fallref 0] 107.6
-    hwire metal3 15.1 108.4 [column $fallswitch 0]
+    hwire metal3 16.5 97.5 [column $fallswitch 0]
     hwire metal3 15.8 109.2 [column $diodeswitch 1]
     via via3 17.0 $track_bias
     hwire metal3 $track_bias 17.0 $riser

@@ -296,7 +296,7 @@ C {lab_pin.sym} 780 -1000 0 0 {name=l1024 lab=RANGE}
 C {lab_pin.sym} 820 -1030 0 1 {name=l1025 lab=DIODE_SOURCE}
 C {lab_pin.sym} 820 -1000 0 1 {name=l1026 lab=VSS}
 C {lab_pin.sym} 820 -970 0 1 {name=l1027 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MSINK l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1000 0 0 {name=MSINK l=16u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -1000 0 0 {name=l1028 lab=RAMP}
 C {lab_pin.sym} 1020 -1030 0 1 {name=l1029 lab=COMPARE}
 C {lab_pin.sym} 1020 -1000 0 1 {name=l1030 lab=VSS}
@@ -352,4 +352,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1300 0 0 {name=MFALLSWITCH l=0.13u w=0.5u n
 C {lab_pin.sym} 980 -1300 0 0 {name=l1064 lab=RANGE}
 C {lab_pin.sym} 1020 -1330 0 1 {name=l1065 lab=RAMP}
 C {lab_pin.sym} 1020 -1300 0 1 {name=l1066 lab=VSS}
-C {lab_pin.sym} 1020 -1270 0 1 {name=l1067 lab=FALL}
+C {lab_pin.sym} 1020 -1270 0 1 {name=l1067 lab=STOP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1300 0 0 {name=MSTOP l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -1300 0 0 {name=l2000 lab=STOP}
+C {lab_pin.sym} 1220 -1330 0 1 {name=l2001 lab=STOP}
+C {lab_pin.sym} 1220 -1300 0 1 {name=l2002 lab=VSS}
+C {lab_pin.sym} 1220 -1270 0 1 {name=l2003 lab=FALL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1300 0 0 {name=MTRICKLE l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1300 0 0 {name=l2004 lab=IBIAS}
+C {lab_pin.sym} 1420 -1330 0 1 {name=l2005 lab=VIN}
+C {lab_pin.sym} 1420 -1300 0 1 {name=l2006 lab=VIN}
+C {lab_pin.sym} 1420 -1270 0 1 {name=l2007 lab=RAMP}
