@@ -263,7 +263,6 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l1000 lab=DONE_B}
 C {lab_pin.sym} 1220 -630 0 1 {name=l1001 lab=NAND_MID}
 C {lab_pin.sym} 1220 -600 0 1 {name=l1002 lab=VIN}
 C {lab_pin.sym} 1220 -570 0 1 {name=l1003 lab=OFF}
-T {ramp not finished keeps the ATPS on} 1240 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MNANDN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -600 0 0 {name=l1004 lab=DONE_B}
 C {lab_pin.sym} 1420 -630 0 1 {name=l1005 lab=STACK}
@@ -274,7 +273,6 @@ C {lab_pin.sym} -20 -1000 0 0 {name=l1008 lab=IBIAS}
 C {lab_pin.sym} 20 -1030 0 1 {name=l1009 lab=VIN}
 C {lab_pin.sym} 20 -1000 0 1 {name=l1010 lab=VIN}
 C {lab_pin.sym} 20 -970 0 1 {name=l1011 lab=UP}
-T {1 uA, a copy of IBIAS, charges RAMP} 40 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1000 0 0 {name=MUPSWITCH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -1000 0 0 {name=l1012 lab=RANGE}
 C {lab_pin.sym} 220 -1030 0 1 {name=l1013 lab=UP}
@@ -285,7 +283,6 @@ C {lab_pin.sym} 380 -1000 0 0 {name=l1016 lab=RAMP}
 C {lab_pin.sym} 420 -1030 0 1 {name=l1017 lab=RAMP}
 C {lab_pin.sym} 420 -1000 0 1 {name=l1018 lab=VSS}
 C {lab_pin.sym} 420 -970 0 1 {name=l1019 lab=DIODE_SOURCE}
-T {bias device's size, so its overdrive tracks I0 times the bias resistor} 440 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1000 0 0 {name=MDIODEON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -1000 0 0 {name=l1020 lab=ON}
 C {lab_pin.sym} 620 -1030 0 1 {name=l1021 lab=DIODE_SOURCE}
@@ -301,31 +298,26 @@ C {lab_pin.sym} 980 -1000 0 0 {name=l1028 lab=RAMP}
 C {lab_pin.sym} 1020 -1030 0 1 {name=l1029 lab=COMPARE}
 C {lab_pin.sym} 1020 -1000 0 1 {name=l1030 lab=VSS}
 C {lab_pin.sym} 1020 -970 0 1 {name=l1031 lab=VSS}
-T {16 diodes, 16 uA against I0 of 7 uA} 1040 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1000 0 0 {name=MRAMPCAP l=20u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l1032 lab=RAMP}
 C {lab_pin.sym} 1220 -1030 0 1 {name=l1033 lab=VSS}
 C {lab_pin.sym} 1220 -1000 0 1 {name=l1034 lab=VSS}
 C {lab_pin.sym} 1220 -970 0 1 {name=l1035 lab=VSS}
-T {ramp capacitor} 1240 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -1000 0 0 {name=MDETECT l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -1000 0 0 {name=l1036 lab=RAMP}
 C {lab_pin.sym} 1420 -1030 0 1 {name=l1037 lab=DONE_B}
 C {lab_pin.sym} 1420 -1000 0 1 {name=l1038 lab=VSS}
 C {lab_pin.sym} 1420 -970 0 1 {name=l1039 lab=VSS}
-T {trips at 0.75 of the diode's final current} 1440 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MDETECTUP l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l1040 lab=IBIAS}
 C {lab_pin.sym} 1620 -1030 0 1 {name=l1041 lab=VIN}
 C {lab_pin.sym} 1620 -1000 0 1 {name=l1042 lab=VIN}
 C {lab_pin.sym} 1620 -970 0 1 {name=l1043 lab=DONE_B}
-T {1.5 uA} 1640 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1300 0 0 {name=MHOLD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -1300 0 0 {name=l1044 lab=ON}
 C {lab_pin.sym} 20 -1330 0 1 {name=l1045 lab=VIN}
 C {lab_pin.sym} 20 -1300 0 1 {name=l1046 lab=VIN}
 C {lab_pin.sym} 20 -1270 0 1 {name=l1047 lab=HOLD_MID}
-T {holds RAMP at VIN once the ATPS is off in economy} 40 -1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=MHOLD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -1300 0 0 {name=l1048 lab=RANGE}
 C {lab_pin.sym} 220 -1330 0 1 {name=l1049 lab=HOLD_MID}
@@ -336,7 +328,6 @@ C {lab_pin.sym} 380 -1300 0 0 {name=l1052 lab=IBIAS}
 C {lab_pin.sym} 420 -1330 0 1 {name=l1053 lab=VIN}
 C {lab_pin.sym} 420 -1300 0 1 {name=l1054 lab=VIN}
 C {lab_pin.sym} 420 -1270 0 1 {name=l1055 lab=FALL_BIAS}
-T {1 uA while the ATPS is on} 440 -1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1300 0 0 {name=MFALLDIODE l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -1300 0 0 {name=l1056 lab=FALL_BIAS}
 C {lab_pin.sym} 620 -1330 0 1 {name=l1057 lab=FALL_BIAS}
@@ -347,7 +338,6 @@ C {lab_pin.sym} 780 -1300 0 0 {name=l1060 lab=FALL_BIAS}
 C {lab_pin.sym} 820 -1330 0 1 {name=l1061 lab=FALL}
 C {lab_pin.sym} 820 -1300 0 1 {name=l1062 lab=VSS}
 C {lab_pin.sym} 820 -1270 0 1 {name=l1063 lab=VSS}
-T {1 uA discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1300 0 0 {name=MFALLSWITCH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -1300 0 0 {name=l1064 lab=RANGE}
 C {lab_pin.sym} 1020 -1330 0 1 {name=l1065 lab=RAMP}
@@ -363,3 +353,22 @@ C {lab_pin.sym} 1380 -1300 0 0 {name=l2004 lab=IBIAS}
 C {lab_pin.sym} 1420 -1330 0 1 {name=l2005 lab=VIN}
 C {lab_pin.sym} 1420 -1300 0 1 {name=l2006 lab=VIN}
 C {lab_pin.sym} 1420 -1270 0 1 {name=l2007 lab=RAMP}
+T {minimum, as the rest of the gate; an unfinished ramp keeps the ATPS on} 1240 -550 0 0 0.2 0.2 {}
+T {minimum} 1440 -550 0 0 0.2 0.2 {}
+T {the 1 uA diode copied, charges RAMP after RANGE falls} 40 -950 0 0 0.2 0.2 {}
+T {minimum switch} 240 -950 0 0 0.2 0.2 {}
+T {twice the bias unit's current density at its length, so the sink spreads over a wide span of RAMP} 440 -950 0 0 0.2 0.2 {}
+T {1 um, a few mV at 1 uA} 640 -950 0 0 0.2 0.2 {}
+T {keeps the diode on RAMP while EN is low at RANGE=1} 840 -950 0 0 0.2 0.2 {}
+T {7.5 ramp diodes: 7.5 uA against I0 of 7 uA, so the last of the master goes slowly} 1040 -950 0 0 0.2 0.2 {}
+T {with the sink and diodes about 8 pF, the sink crosses I0 near 3 us after RANGE falls} 1240 -950 0 0 0.2 0.2 {}
+T {one ramp diode, so the trip is a fraction of the diode current} 1440 -950 0 0 0.2 0.2 {}
+T {0.95 uA: DONE once the diode carries 0.95 of its 1 uA, the sink then above I0} 1640 -950 0 0 0.2 0.2 {}
+T {minimum; RAMP at VIN once the ATPS is off in economy, no static current} 40 -1250 0 0 0.2 0.2 {}
+T {minimum} 240 -1250 0 0 0.2 0.2 {}
+T {0.5 uA; 1 uA brought the master back too abruptly and 0.25 uA too late at slow, -20 C} 440 -1250 0 0 0.2 0.2 {}
+T {bias unit density} 640 -1250 0 0 0.2 0.2 {}
+T {discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
+T {minimum switch} 1040 -1250 0 0 0.2 0.2 {}
+T {near the sink in size, so the sink copies the trickle, about 50 nA, at RANGE=1} 1240 -1250 0 0 0.2 0.2 {}
+T {about 50 nA holds RAMP just below the sink threshold, so the ramp starts as RANGE falls} 1440 -1250 0 0 0.2 0.2 {}
