@@ -329,9 +329,9 @@ proc atps_draw {} {
     set fallref [atps_device xmfallref $pmos 1 2 1 92.4 [expr {$row_top - 1}]]
     set detectup [atps_device xmdetectup $pmos 1.9 2 1 95.8 [expr {$row_top - 1.9}]]
     set upswitch [atps_device xmupswitch $pmos 0.5 0.13 1 99.6 [expr {$row_top - 0.5}]]
-    set hold [atps_device xmhold $pmos 0.5 0.13 3 101.2 [expr {$row_top - 0.5}]]
-    set nandpdone [atps_device xmnandpdone $pmos 0.5 0.13 1 103.6 [expr {$row_top - 0.5}]]
-    rect nwell 87.7 25.6 105.4 32.0
+    set hold [atps_device xmhold $pmos 0.5 0.13 2 101.2 [expr {$row_top - 0.5}]]
+    set nandpdone [atps_device xmnandpdone $pmos 0.5 0.13 1 103.4 [expr {$row_top - 0.5}]]
+    rect nwell 87.7 25.6 105.0 32.0
     ntap 88.2 27.6 104.6 28.04
     vwire metal1 88.4 27.82 $vin_high
     hwire metal1 $vin_high 21.6 88.55 0.24
@@ -349,7 +349,6 @@ proc atps_draw {} {
     vwire metal2 89.8 [headline $trickle] [headline $rampup] 0.2
     via via1 89.8 [headline $rampup]
     vwire metal2 [column $hold 1] 29.9 [lindex [dict get $hold col] 1] 0.2
-    vwire metal2 [column $hold 2] 29.9 [lindex [dict get $hold col] 1] 0.2
 
     # pmos wiring
     set up 26.5
@@ -359,9 +358,7 @@ proc atps_draw {} {
     atps_drop $fallref 0 14.4
     atps_drop $detectup 0 13.7
     atps_drop $upswitch 0 13.0
-    atps_drop $hold 3 13.0
-    atps_gate $hold 2 [column $hold 3]
-    atps_tie $hold 3 [headline $hold]
+    atps_drop $hold 2 13.0
     atps_drop $nandpdone 0 $track_nand
     atps_drop $nandpdone 1 $track_off
     gatestrap $rampup [lindex [dict get $rampup gate] 0] [lindex [dict get $detectup gate] 1]
@@ -384,11 +381,11 @@ proc atps_draw {} {
     vwire metal2 100.8 $track_on 31.8 0.2
     via via2 100.8 $track_on
     # DONE_B jogs over the stop diode's drain column
-    atps_gate $nandpdone 0 105.0
-    via via1 105.0 [headline $nandpdone]
-    vwire metal2 105.0 23.0 [headline $nandpdone] 0.2
-    via via2 105.0 23.0
-    hwire metal3 23.0 105.0 110.0
+    atps_gate $nandpdone 0 104.6
+    via via1 104.6 [headline $nandpdone]
+    vwire metal2 104.6 23.0 [headline $nandpdone] 0.2
+    via via2 104.6 23.0
+    hwire metal3 23.0 104.6 110.0
     via via2 110.0 23.0
     vwire metal2 110.0 13.7 23.0 0.2
     via via2 110.0 13.7

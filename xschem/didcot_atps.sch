@@ -322,7 +322,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=MHOLD2 l=0.13u w=0.5u ng=1 m=
 C {lab_pin.sym} 180 -1300 0 0 {name=l1048 lab=RANGE}
 C {lab_pin.sym} 220 -1330 0 1 {name=l1049 lab=HOLD_MID}
 C {lab_pin.sym} 220 -1300 0 1 {name=l1050 lab=VIN}
-C {lab_pin.sym} 220 -1270 0 1 {name=l1051 lab=HOLD_LOW}
+C {lab_pin.sym} 220 -1270 0 1 {name=l1051 lab=RAMP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1300 0 0 {name=MFALLREF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -1300 0 0 {name=l1052 lab=IBIAS}
 C {lab_pin.sym} 420 -1330 0 1 {name=l1053 lab=VIN}
@@ -364,7 +364,7 @@ T {7.5 ramp diodes: 7.5 uA against I0 of 7 uA, so the last of the master goes sl
 T {with the sink and diodes about 8 pF, the sink crosses I0 near 3 us after RANGE falls} 1240 -950 0 0 0.2 0.2 {}
 T {one ramp diode, so the trip is a fraction of the diode current} 1440 -950 0 0 0.2 0.2 {}
 T {0.95 uA: DONE once the diode carries 0.95 of its 1 uA, the sink then above I0} 1640 -950 0 0 0.2 0.2 {}
-T {minimum; RAMP held once the ATPS is off in economy} 40 -1250 0 0 0.2 0.2 {}
+T {minimum; RAMP at VIN once the ATPS is off in economy, no static current} 40 -1250 0 0 0.2 0.2 {}
 T {minimum} 240 -1250 0 0 0.2 0.2 {}
 T {0.5 uA; 1 uA brought the master back too abruptly and 0.25 uA too late at slow, -20 C} 440 -1250 0 0 0.2 0.2 {}
 T {bias unit density} 640 -1250 0 0 0.2 0.2 {}
@@ -372,9 +372,3 @@ T {discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
 T {minimum switch} 1040 -1250 0 0 0.2 0.2 {}
 T {near the sink in size, so the sink copies the trickle, about 50 nA, at RANGE=1} 1240 -1250 0 0 0.2 0.2 {}
 T {about 50 nA holds RAMP just below the sink threshold, so the ramp starts as RANGE falls} 1440 -1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1300 0 0 {name=MHOLDDIODE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -1300 0 0 {name=l3000 lab=RAMP}
-C {lab_pin.sym} 1620 -1330 0 1 {name=l3001 lab=HOLD_LOW}
-C {lab_pin.sym} 1620 -1300 0 1 {name=l3002 lab=VIN}
-C {lab_pin.sym} 1620 -1270 0 1 {name=l3003 lab=RAMP}
-T {a diode below VIN: gate tunnelling of the ramp capacitor held at VIN took 0.23 uA of iq_economy} 1640 -1250 0 0 0.2 0.2 {}
