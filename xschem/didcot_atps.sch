@@ -364,7 +364,7 @@ T {7.5 ramp diodes: 7.5 uA against I0 of 7 uA, so the last of the master goes sl
 T {with the sink and diodes about 8 pF, the sink crosses I0 near 3 us after RANGE falls} 1240 -950 0 0 0.2 0.2 {}
 T {one ramp diode, so the trip is a fraction of the diode current} 1440 -950 0 0 0.2 0.2 {}
 T {0.95 uA: DONE once the diode carries 0.95 of its 1 uA, the sink then above I0} 1640 -950 0 0 0.2 0.2 {}
-T {minimum; RAMP at VIN once the ATPS is off in economy, no static current} 40 -1250 0 0 0.2 0.2 {}
+T {minimum; RAMP at VIN once the ATPS is off in economy} 40 -1250 0 0 0.2 0.2 {}
 T {minimum} 240 -1250 0 0 0.2 0.2 {}
 T {0.5 uA; 1 uA brought the master back too abruptly and 0.25 uA too late at slow, -20 C} 440 -1250 0 0 0.2 0.2 {}
 T {bias unit density} 640 -1250 0 0 0.2 0.2 {}
