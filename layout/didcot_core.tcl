@@ -10,16 +10,17 @@ source layout/didcot_atps.tcl
 
 # block pins on the core's nets
 set nets {
-    didcot_error_amp {VIN VIN VSS VSS INP FB INN VREF OUT EA_OUT IBIAS IBIAS_EA EN EN}
-    didcot_push_pull {VIN VIN VSS VSS IN DRIVE OUT GATE_SLAVE IBIAS IBIAS_PP EN EN RANGE RANGE}
-    didcot_atps {VIN VIN VSS VSS IN DRIVE OUT GATE_MASTER IBIAS IBIAS_ATPS EN EN RANGE RANGE}
+    didcot_error_amp {VIN VIN VSS VSS INP FB INN VREF OUT EA_OUT IBIAS IBIAS_EA EN EN READY READY}
+    didcot_push_pull {VIN VIN VSS VSS IN DRIVE OUT GATE_SLAVE IBIAS IBIAS_PP EN READY RANGE RANGE}
+    didcot_atps {VIN VIN VSS VSS IN DRIVE OUT GATE_MASTER IBIAS IBIAS_ATPS EN READY RANGE RANGE}
 }
 
 # Channel tracks, bottom to top. GATE_SLAVE is the node that wiring hurts most: 44 fF on a
 # full-width track, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of margin,
 # so it stays short and VSS lies between it and the other gates.
-set tracks {GATE_SLAVE VSS DRIVE EA_OUT VIN GATE_MASTER EN RANGE IBIAS_PP IBIAS_EA IBIAS_ATPS FB VREF VOUT}
+set tracks {GATE_SLAVE VSS DRIVE EA_OUT VIN GATE_MASTER EN READY RANGE IBIAS_PP IBIAS_EA IBIAS_ATPS FB VREF VOUT}
 set right_pins {GATE_MASTER}
+set inner_nets {READY}
 
 # metal4 columns already taken, so the capacitor drops stay 1.2 um clear of the block pins
 set columns {}
@@ -118,7 +119,10 @@ block didcot_core {
     foreach net $tracks {
         set y [dict get $track $net]
         set reached [dict get $reach $net]
-        if {$net in $right_pins} {
+        if {$net in $inner_nets} {
+            hwire metal3 $y [expr {[tcl::mathfunc::min {*}$reached] - 0.3}] \
+                [expr {[tcl::mathfunc::max {*}$reached] + 0.3}] 0.6
+        } elseif {$net in $right_pins} {
             hwire metal3 $y [expr {[tcl::mathfunc::min {*}$reached] - 0.3}] $right 0.6
             pin $net metal3 [expr {$right - 0.3}] $y 0.6
         } else {

@@ -1,5 +1,5 @@
 set amp_width 37.4
-set amp_height 40.6
+set amp_height 48.0
 
 # via1 just past the gate contacts, on the side away from the channel
 proc amp_gate_via {dev x} {
@@ -70,6 +70,151 @@ proc amp_pair_gate {dev side positions line} {
     }
 }
 
+# column metal1 carried to a tie at y, with its metal2 along on a short column
+proc amp_tie {dev k y} {
+    lassign [dict get $dev col] lo hi
+    set x [column $dev $k]
+    vwire metal1 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}]
+    if {$hi - $lo < 0.7} {
+        vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
+    }
+}
+
+# Column metal2 carried to a metal3 track at y. A short column's metal1 is stretched away from
+# the gate contacts, as the kit's pad alone is under the metal1 minimum area.
+proc amp_drop {dev k y} {
+    lassign [dict get $dev col] lo hi
+    lassign [dict get $dev diff] dlo dhi
+    lassign [dict get $dev head] hlo hhi
+    set x [column $dev $k]
+    vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
+    via via2 $x $y
+    if {$hi - $lo < 0.7} {
+        if {$hlo > $dhi} {
+            vwire metal1 $x [expr {$lo - 0.3}] $hi
+        } else {
+            vwire metal1 $x $lo [expr {$hi + 0.3}]
+        }
+    }
+}
+
+# gate contacts joined by metal1 to x, a via1 at x beyond the contacts and metal2 to a track at y
+proc amp_gate_drop {dev x y} {
+    lassign [dict get $dev head] lo hi
+    lassign [dict get $dev gate] gl gr
+    rect metal1 [expr {min($x - 0.18, $gl)}] $lo [expr {max($x + 0.18, $gr)}] $hi
+    lassign [dict get $dev diff] dlo dhi
+    if {$lo > $dhi} {
+        set yv [expr {$hi + 0.15}]
+    } else {
+        set yv [expr {$lo - 0.15}]
+    }
+    via via1 $x $yv
+    vwire metal2 $x [expr {min($y, $yv) - 0.22}] [expr {max($y, $yv) + 0.22}] 0.36
+    via via2 $x $y
+}
+
+# diode: gate contacts joined to column k
+proc amp_diode {dev k} {
+    lassign [dict get $dev head] lo hi
+    lassign [dict get $dev col] clo chi
+    lassign [dict get $dev gate] gl gr
+    set x [column $dev $k]
+    rect metal1 [expr {min($x - 0.08, $gl)}] $lo [expr {max($x + 0.08, $gr)}] $hi
+    vwire metal1 $x [expr {min($lo, $clo)}] [expr {max($hi, $chi)}] 0.16
+}
+
+# enable clamp and READY latch, an NMOS row over the tail mirror and a PMOS row under the pins
+proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
+    set nmos sg13_lv_nmos
+    set pmos sg13_lv_pmos
+    set vss_line 40.22
+    set gate_line 42.7
+    set pending_line 43.3
+    set ready_line 43.9
+    set out_line 44.5
+    set en_line 45.15
+    set vin_tie 47.32
+
+    # ties
+    ptap 0.5 40.0 36.8 40.44
+    stack 1 4 $vss_x $vss_line
+    rect nwell 0.3 44.6 37.0 47.9
+    ntap 0.61 47.1 36.69 47.54
+    stack 1 4 $vin_x $vin_tie
+
+    # nmos row, channels from 40.85 up
+    set off [mos xmcoff $nmos 0.3 0.13 1 3.6 41.095]
+    set replica [mos xmcreplica $nmos 1 0.5 1 5.6 41.445]
+    set unit [mos xmcunit $nmos 1 4 1 9.2 41.445]
+    set clamp [mos xmclamp $nmos 1 0.5 4 14.8 41.445]
+    set sense [mos xmrsense $nmos 1 4 1 21.0 41.445]
+    set hold [mos xmrhold $nmos 0.3 2 1 26.6 41.095]
+    set invn [mos xmrinvn $nmos 0.5 0.13 1 32.0 41.195]
+
+    # pmos row, channels up to 46.6, gate contacts below
+    set ref [mos xmcref $pmos 0.3 10 1 7.6 46.355 1]
+    set trip [mos xmrtrip $pmos 0.3 16 1 23.0 46.355 1]
+    set reset [mos xmrreset $pmos 1 0.13 1 33.0 46.005 1]
+    set invp [mos xmrinvp $pmos 1 0.13 1 35.4 46.005 1]
+
+    # clamp reference and replica
+    amp_drop $off 0 $gate_line
+    amp_tie $off 1 $vss_line
+    amp_gate_drop $off 4.4 $ready_line
+    amp_drop $replica 0 $gate_line
+    amp_diode $replica 0
+    hwire metal1 41.3 [column $replica 1] [column $unit 0] 0.2
+    amp_diode $unit 0
+    amp_tie $unit 1 $vss_line
+    amp_drop $ref 0 $gate_line
+    amp_tie $ref 1 $vin_tie
+    amp_gate_drop $ref 7.6 $ready_line
+
+    # clamp follower, drains to VIN below the row and sources to OUT above it
+    gatestrap $clamp 12.86
+    amp_gate_drop $clamp 13.04 $gate_line
+    foreach k {0 2 4} {
+        amp_drop $clamp $k $vss_line
+    }
+    foreach k {1 3} {
+        amp_drop $clamp $k $out_line
+    }
+    hwire metal3 $vss_line [column $clamp 0] $vin_x
+    via via3 $vin_x $vss_line
+    hwire metal3 $gate_line [column $ref 0] 13.04
+
+    # latch
+    amp_drop $sense 0 $pending_line
+    amp_tie $sense 1 $vss_line
+    amp_gate_drop $sense 21.0 $out_line
+    amp_drop $hold 0 $pending_line
+    amp_tie $hold 1 $vss_line
+    amp_gate_drop $hold 26.6 $ready_line
+    amp_drop $invn 0 $ready_line
+    amp_tie $invn 1 $vss_line
+    amp_gate_drop $invn 32.85 $pending_line
+    amp_drop $trip 0 $pending_line
+    amp_tie $trip 1 $vin_tie
+    amp_gate_drop $trip 23.0 $ready_line
+    amp_drop $reset 0 $pending_line
+    amp_tie $reset 1 $vin_tie
+    amp_gate_drop $reset 33.6 $en_line
+    amp_drop $invp 0 $ready_line
+    amp_tie $invp 1 $vin_tie
+    amp_gate_drop $invp 36.2 $pending_line
+
+    # tracks to the block's lines
+    hwire metal3 $pending_line [column $trip 0] 36.2
+    hwire metal3 $ready_line 4.4 [column $invp 0]
+    via via3 $ready_x $ready_line
+    hwire metal3 $out_line [column $clamp 1] $out_x
+    via via3 $out_x $out_line
+    hwire metal3 $en_line $en_x 33.6
+    via via3 $en_x $en_line
+    return $ready_line
+}
+
 proc amp_draw {} {
     global amp_width amp_height pins size
 
@@ -83,6 +228,7 @@ proc amp_draw {} {
     set en_x 31.6
     set drain_x 33.5
     set vin_x 35.0
+    set ready_x 20.0
     set top [expr {$amp_height - 0.5}]
 
     # nmos row
@@ -250,6 +396,8 @@ proc amp_draw {} {
     via via3 $disable_x $tie_y
     stack 1 4 $vin_x $tie_y
 
+    set ready_line [amp_clamp_draw $vss_x $out_x $en_x $vin_x $ready_x]
+
     # lines up to the pins
     vwire metal4 $vss_x 0.52 $top
     stack 1 4 $vss_x 0.52
@@ -259,7 +407,9 @@ proc amp_draw {} {
     vwire metal4 $out_x 1.39 $top
     vwire metal4 $en_x 2.7 $top
     vwire metal4 $vin_x $tie_y $top
-    foreach net {VSS INN IBIAS INP OUT EN VIN} x [list $vss_x $inn_x $ibias_x $inp_x $out_x $en_x $vin_x] {
+    vwire metal4 $ready_x $ready_line $top
+    foreach net {VSS INN IBIAS INP OUT EN VIN READY} \
+        x [list $vss_x $inn_x $ibias_x $inp_x $out_x $en_x $vin_x $ready_x] {
         pin $net metal4 $x $top
         dict set pins didcot_error_amp $net [list $x $top]
     }

@@ -119,3 +119,72 @@ C {lab_pin.sym} 1700 370 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} 1700 400 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1700 430 0 1 {name=l79 lab=MIRROR}
 T {ties OUT to MIRROR while EN is low, so OUT rests near its working level and Cm kicks VOUT little at enable} 1640 450 0 0 0.2 0.2 {}
+T {enable clamp, on until READY} 0 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MCREF l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 700 0 0 {name=l_MCREF_g lab=READY}
+C {lab_pin.sym} 20 670 0 1 {name=l_MCREF_s lab=VIN}
+C {lab_pin.sym} 20 730 0 1 {name=l_MCREF_d lab=CLAMP_GATE}
+C {lab_pin.sym} 20 700 0 1 {name=l_MCREF_b lab=VIN}
+T {10 um long, about one mirror unit's current} -40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 700 0 0 {name=MCREPLICA l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 700 0 0 {name=l_MCREPLICA_g lab=CLAMP_GATE}
+C {lab_pin.sym} 260 670 0 1 {name=l_MCREPLICA_d lab=CLAMP_GATE}
+C {lab_pin.sym} 260 730 0 1 {name=l_MCREPLICA_s lab=CLAMP_UNIT}
+C {lab_pin.sym} 260 700 0 1 {name=l_MCREPLICA_b lab=VSS}
+T {one finger of the clamp} 200 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 700 0 0 {name=MCUNIT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 700 0 0 {name=l_MCUNIT_g lab=CLAMP_UNIT}
+C {lab_pin.sym} 500 670 0 1 {name=l_MCUNIT_d lab=CLAMP_UNIT}
+C {lab_pin.sym} 500 730 0 1 {name=l_MCUNIT_s lab=VSS}
+C {lab_pin.sym} 500 700 0 1 {name=l_MCUNIT_b lab=VSS}
+T {mirror unit, sets the clamp level} 440 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 700 0 0 {name=MCLAMP l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 700 0 0 {name=l_MCLAMP_g lab=CLAMP_GATE}
+C {lab_pin.sym} 740 670 0 1 {name=l_MCLAMP_d lab=VIN}
+C {lab_pin.sym} 740 730 0 1 {name=l_MCLAMP_s lab=OUT}
+C {lab_pin.sym} 740 700 0 1 {name=l_MCLAMP_b lab=VSS}
+T {four fingers for the four mirror units; 100 uA at 0.25 V under the level, yet too weak to hold the level while VOUT is still falling} 680 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 700 0 0 {name=MCOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 700 0 0 {name=l_MCOFF_g lab=READY}
+C {lab_pin.sym} 980 670 0 1 {name=l_MCOFF_d lab=CLAMP_GATE}
+C {lab_pin.sym} 980 730 0 1 {name=l_MCOFF_s lab=VSS}
+C {lab_pin.sym} 980 700 0 1 {name=l_MCOFF_b lab=VSS}
+T {only pulls a gate} 920 750 0 0 0.2 0.2 {}
+T {READY latch} 0 860 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MRSENSE l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1000 0 0 {name=l_MRSENSE_g lab=OUT}
+C {lab_pin.sym} 500 970 0 1 {name=l_MRSENSE_d lab=PENDING}
+C {lab_pin.sym} 500 1030 0 1 {name=l_MRSENSE_s lab=VSS}
+C {lab_pin.sym} 500 1000 0 1 {name=l_MRSENSE_b lab=VSS}
+T {mirror unit on OUT} 440 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MRTRIP l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1000 0 0 {name=l_MRTRIP_g lab=READY}
+C {lab_pin.sym} 740 970 0 1 {name=l_MRTRIP_s lab=VIN}
+C {lab_pin.sym} 740 1030 0 1 {name=l_MRTRIP_d lab=PENDING}
+C {lab_pin.sym} 740 1000 0 1 {name=l_MRTRIP_b lab=VIN}
+T {10/16 of MCREF, trips about 30 mV under the level} 680 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MRRESET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1000 0 0 {name=l_MRRESET_g lab=EN}
+C {lab_pin.sym} 980 970 0 1 {name=l_MRRESET_s lab=VIN}
+C {lab_pin.sym} 980 1030 0 1 {name=l_MRRESET_d lab=PENDING}
+C {lab_pin.sym} 980 1000 0 1 {name=l_MRRESET_b lab=VIN}
+T {outruns MRHOLD tenfold} 920 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MRHOLD l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l_MRHOLD_g lab=READY}
+C {lab_pin.sym} 1220 970 0 1 {name=l_MRHOLD_d lab=PENDING}
+C {lab_pin.sym} 1220 1030 0 1 {name=l_MRHOLD_s lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l_MRHOLD_b lab=VSS}
+T {long, so MRRESET wins while EN is low} 1160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=MRINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1000 0 0 {name=l_MRINVP_g lab=PENDING}
+C {lab_pin.sym} 1460 970 0 1 {name=l_MRINVP_s lab=VIN}
+C {lab_pin.sym} 1460 1030 0 1 {name=l_MRINVP_d lab=READY}
+C {lab_pin.sym} 1460 1000 0 1 {name=l_MRINVP_b lab=VIN}
+T {inverter, READY} 1400 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1000 0 0 {name=MRINVN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 1000 0 0 {name=l_MRINVN_g lab=PENDING}
+C {lab_pin.sym} 1700 970 0 1 {name=l_MRINVN_d lab=READY}
+C {lab_pin.sym} 1700 1030 0 1 {name=l_MRINVN_s lab=VSS}
+C {lab_pin.sym} 1700 1000 0 1 {name=l_MRINVN_b lab=VSS}
+T {inverter, READY} 1640 1050 0 0 0.2 0.2 {}
+C {opin.sym} 1960 -20 0 0 {name=p100 lab=READY}
