@@ -148,8 +148,10 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     set replica [mos xmcreplica $nmos 1 0.5 1 5.6 41.445]
     set unit [mos xmcunit $nmos 1 4 1 9.2 41.445]
     set clamp [mos xmclamp $nmos 1 0.5 4 14.8 41.445]
-    set sense [mos xmrsense $nmos 1 4 1 21.0 41.445]
-    set hold [mos xmrhold $nmos 0.3 2 1 26.6 41.095]
+    set pass [mos xmrpass $nmos 0.3 0.13 1 18.0 41.095]
+    set ground [mos xmrground $nmos 0.3 0.13 1 19.3 41.095]
+    set sense [mos xmrsense $nmos 1 4 1 23.0 41.445]
+    set hold [mos xmrhold $nmos 0.3 2 1 27.6 41.095]
     set invn [mos xmrinvn $nmos 0.5 0.13 1 32.0 41.195]
 
     # pmos row, channels up to 46.6, gate contacts below
@@ -184,13 +186,23 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     via via3 $vin_x $vss_line
     hwire metal3 $gate_line [column $ref 0] 13.04
 
+    # sense gate, passed from OUT until READY and then grounded
+    amp_drop $pass 0 $out_line
+    amp_gate_drop $pass 17.2 $pending_line
+    hwire metal1 41.0 [column $pass 1] [column $ground 0] 0.16
+    vwire metal2 [column $pass 1] 40.3 41.08 0.2
+    amp_drop $ground 0 $gate_line
+    amp_tie $ground 1 $vss_line
+    amp_gate_drop $ground 20.1 $ready_line
+    amp_gate_drop $sense 21.4 $gate_line
+    hwire metal3 $gate_line [column $ground 0] 21.4
+
     # latch
     amp_drop $sense 0 $pending_line
     amp_tie $sense 1 $vss_line
-    amp_gate_drop $sense 21.0 $out_line
     amp_drop $hold 0 $pending_line
     amp_tie $hold 1 $vss_line
-    amp_gate_drop $hold 26.6 $ready_line
+    amp_gate_drop $hold 27.6 $ready_line
     amp_drop $invn 0 $ready_line
     amp_tie $invn 1 $vss_line
     amp_gate_drop $invn 32.85 $pending_line

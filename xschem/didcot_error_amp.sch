@@ -152,7 +152,7 @@ C {lab_pin.sym} 980 700 0 1 {name=l_MCOFF_b lab=VSS}
 T {only pulls a gate} 920 750 0 0 0.2 0.2 {}
 T {READY latch} 0 860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MRSENSE l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1000 0 0 {name=l_MRSENSE_g lab=OUT}
+C {lab_pin.sym} 460 1000 0 0 {name=l_MRSENSE_g lab=SENSE}
 C {lab_pin.sym} 500 970 0 1 {name=l_MRSENSE_d lab=PENDING}
 C {lab_pin.sym} 500 1030 0 1 {name=l_MRSENSE_s lab=VSS}
 C {lab_pin.sym} 500 1000 0 1 {name=l_MRSENSE_b lab=VSS}
@@ -188,3 +188,15 @@ C {lab_pin.sym} 1700 1030 0 1 {name=l_MRINVN_s lab=VSS}
 C {lab_pin.sym} 1700 1000 0 1 {name=l_MRINVN_b lab=VSS}
 T {inverter, READY} 1640 1050 0 0 0.2 0.2 {}
 C {opin.sym} 1960 -20 0 0 {name=p100 lab=READY}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MRPASS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l_MRPASS_g lab=PENDING}
+C {lab_pin.sym} 20 1170 0 1 {name=l_MRPASS_d lab=OUT}
+C {lab_pin.sym} 20 1230 0 1 {name=l_MRPASS_s lab=SENSE}
+C {lab_pin.sym} 20 1200 0 1 {name=l_MRPASS_b lab=VSS}
+T {passes OUT to the sense gate until READY; its 4 um2 gate on OUT cost 0.04 mV of late ringing} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=MRGROUND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1200 0 0 {name=l_MRGROUND_g lab=READY}
+C {lab_pin.sym} 260 1170 0 1 {name=l_MRGROUND_d lab=SENSE}
+C {lab_pin.sym} 260 1230 0 1 {name=l_MRGROUND_s lab=VSS}
+C {lab_pin.sym} 260 1200 0 1 {name=l_MRGROUND_b lab=VSS}
+T {only pulls a gate} 200 1250 0 0 0.2 0.2 {}
