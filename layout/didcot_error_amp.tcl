@@ -129,6 +129,7 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
     set vss_line 40.22
+    set waiting_line 42.1
     set gate_line 42.7
     set pending_line 43.3
     set ready_line 43.9
@@ -153,12 +154,14 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     set sense [mos xmrsense $nmos 1 4 1 23.0 41.445]
     set hold [mos xmrhold $nmos 0.3 2 1 27.6 41.095]
     set invn [mos xmrinvn $nmos 0.5 0.13 1 32.0 41.195]
+    set waitn [mos xmrwaitn $nmos 0.3 0.13 1 34.6 41.095]
 
     # pmos row, channels up to 46.6, gate contacts below
     set ref [mos xmcref $pmos 0.3 10 1 7.6 46.355 1]
     set trip [mos xmrtrip $pmos 0.3 16 1 23.0 46.355 1]
-    set reset [mos xmrreset $pmos 1 0.13 1 33.0 46.005 1]
-    set invp [mos xmrinvp $pmos 1 0.13 1 35.4 46.005 1]
+    set waitp [mos xmrwaitp $pmos 0.3 0.13 1 32.0 46.355 1]
+    set reset [mos xmrreset $pmos 1 0.13 1 33.3 46.005 1]
+    set invp [mos xmrinvp $pmos 1 0.13 1 35.6 46.005 1]
 
     # clamp reference and replica
     amp_drop $off 0 $gate_line
@@ -188,7 +191,7 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
 
     # sense gate, passed from OUT until READY and then grounded
     amp_drop $pass 0 $out_line
-    amp_gate_drop $pass 17.2 $pending_line
+    amp_gate_drop $pass 17.2 $waiting_line
     hwire metal1 41.0 [column $pass 1] [column $ground 0] 0.16
     vwire metal2 [column $pass 1] 40.3 41.08 0.2
     amp_drop $ground 0 $gate_line
@@ -211,18 +214,25 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     amp_gate_drop $trip 23.0 $ready_line
     amp_drop $reset 0 $pending_line
     amp_tie $reset 1 $vin_tie
-    amp_gate_drop $reset 33.6 $en_line
+    amp_gate_drop $reset 33.9 $en_line
     amp_drop $invp 0 $ready_line
     amp_tie $invp 1 $vin_tie
-    amp_gate_drop $invp 36.2 $pending_line
+    amp_gate_drop $invp 36.4 $pending_line
+    amp_tie $waitp 0 $vin_tie
+    amp_drop $waitp 1 $waiting_line
+    amp_gate_drop $waitp [column $waitp 0] $ready_line
+    amp_drop $waitn 0 $waiting_line
+    amp_tie $waitn 1 $vss_line
+    amp_gate_drop $waitn 35.4 $ready_line
 
     # tracks to the block's lines
-    hwire metal3 $pending_line [column $trip 0] 36.2
-    hwire metal3 $ready_line 4.4 [column $invp 0]
+    hwire metal3 $pending_line [column $trip 0] 36.4
+    hwire metal3 $ready_line 4.4 35.4
+    hwire metal3 $waiting_line 17.2 [column $waitn 0]
     via via3 $ready_x $ready_line
     hwire metal3 $out_line [column $clamp 1] $out_x
     via via3 $out_x $out_line
-    hwire metal3 $en_line $en_x 33.6
+    hwire metal3 $en_line $en_x 33.9
     via via3 $en_x $en_line
     return $ready_line
 }

@@ -143,7 +143,7 @@ C {lab_pin.sym} 700 700 0 0 {name=l_MCLAMP_g lab=CLAMP_GATE}
 C {lab_pin.sym} 740 670 0 1 {name=l_MCLAMP_d lab=VIN}
 C {lab_pin.sym} 740 730 0 1 {name=l_MCLAMP_s lab=OUT}
 C {lab_pin.sym} 740 700 0 1 {name=l_MCLAMP_b lab=VSS}
-T {four fingers for the four mirror units; 100 uA at 0.25 V under the level, yet too weak to hold the level while VOUT is still falling} 680 750 0 0 0.2 0.2 {}
+T {four fingers for the four mirror units, 100 uA at 0.25 V under the level. A follower four times wider held OUT while VOUT was still falling, so READY came early and VOUT peaked at 0.947 V} 680 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 700 0 0 {name=MCOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 700 0 0 {name=l_MCOFF_g lab=READY}
 C {lab_pin.sym} 980 670 0 1 {name=l_MCOFF_d lab=CLAMP_GATE}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 460 1000 0 0 {name=l_MRSENSE_g lab=SENSE}
 C {lab_pin.sym} 500 970 0 1 {name=l_MRSENSE_d lab=PENDING}
 C {lab_pin.sym} 500 1030 0 1 {name=l_MRSENSE_s lab=VSS}
 C {lab_pin.sym} 500 1000 0 1 {name=l_MRSENSE_b lab=VSS}
-T {mirror unit on OUT} 440 1050 0 0 0.2 0.2 {}
+T {mirror unit, reads OUT through MRPASS} 440 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MRTRIP l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1000 0 0 {name=l_MRTRIP_g lab=READY}
 C {lab_pin.sym} 740 970 0 1 {name=l_MRTRIP_s lab=VIN}
@@ -189,14 +189,26 @@ C {lab_pin.sym} 1700 1000 0 1 {name=l_MRINVN_b lab=VSS}
 T {inverter, READY} 1640 1050 0 0 0.2 0.2 {}
 C {opin.sym} 1960 -20 0 0 {name=p100 lab=READY}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MRPASS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l_MRPASS_g lab=PENDING}
+C {lab_pin.sym} -20 1200 0 0 {name=l_MRPASS_g lab=WAITING}
 C {lab_pin.sym} 20 1170 0 1 {name=l_MRPASS_d lab=OUT}
 C {lab_pin.sym} 20 1230 0 1 {name=l_MRPASS_s lab=SENSE}
 C {lab_pin.sym} 20 1200 0 1 {name=l_MRPASS_b lab=VSS}
-T {passes OUT to the sense gate until READY; its 4 um2 gate on OUT cost 0.04 mV of late ringing} -40 1250 0 0 0.2 0.2 {}
+T {passes OUT to the sense gate until READY, because the 4 um2 gate left on OUT added 0.04 mV to the late ringing at fast, 85 C. Driven from WAITING, as PENDING sags before the inverter trips} -40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=MRGROUND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1200 0 0 {name=l_MRGROUND_g lab=READY}
 C {lab_pin.sym} 260 1170 0 1 {name=l_MRGROUND_d lab=SENSE}
 C {lab_pin.sym} 260 1230 0 1 {name=l_MRGROUND_s lab=VSS}
 C {lab_pin.sym} 260 1200 0 1 {name=l_MRGROUND_b lab=VSS}
 T {only pulls a gate} 200 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MRWAITP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1200 0 0 {name=l_MRWAITP_g lab=READY}
+C {lab_pin.sym} 500 1170 0 1 {name=l_MRWAITP_s lab=VIN}
+C {lab_pin.sym} 500 1230 0 1 {name=l_MRWAITP_d lab=WAITING}
+C {lab_pin.sym} 500 1200 0 1 {name=l_MRWAITP_b lab=VIN}
+T {inverter, WAITING} 440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MRWAITN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1200 0 0 {name=l_MRWAITN_g lab=READY}
+C {lab_pin.sym} 740 1170 0 1 {name=l_MRWAITN_d lab=WAITING}
+C {lab_pin.sym} 740 1230 0 1 {name=l_MRWAITN_s lab=VSS}
+C {lab_pin.sym} 740 1200 0 1 {name=l_MRWAITN_b lab=VSS}
+T {inverter, WAITING} 680 1250 0 0 0.2 0.2 {}
