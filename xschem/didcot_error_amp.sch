@@ -162,7 +162,7 @@ C {lab_pin.sym} 700 1000 0 0 {name=l_MRTRIP_g lab=READY}
 C {lab_pin.sym} 740 970 0 1 {name=l_MRTRIP_s lab=VIN}
 C {lab_pin.sym} 740 1030 0 1 {name=l_MRTRIP_d lab=PENDING}
 C {lab_pin.sym} 740 1000 0 1 {name=l_MRTRIP_b lab=VIN}
-T {10/16 of MCREF, trips about 30 mV under the level} 680 1050 0 0 0.2 0.2 {}
+T {10/16 of MCREF, so READY sets between 40 mV under and 13 mV over the mirror level over the corners} 680 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MRRESET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1000 0 0 {name=l_MRRESET_g lab=EN}
 C {lab_pin.sym} 980 970 0 1 {name=l_MRRESET_s lab=VIN}
