@@ -1163,8 +1163,139 @@ Miller capacitor fault
    fault is now aimed at phase_margin_full, which a loop-gain run at one
    corner judges, rather than at the model bench.
 
-Enable clamp, floor and tail boost, not in this release
--------------------------------------------------------
+Event release
+-------------
+
+This release adds a ramp at the RANGE edges to the ATPS and a clamp on
+EA_OUT with a READY latch to the error amplifier, both drawn. The figures
+below are from ``signoff sim`` runs of single benches on the extracted
+core of each part alone, with the bias and the pass cell from their
+schematics; the release run gives the figures of the two together.
+
+RANGE ramp
+   RAMP, a node with a 30u/20u NMOS capacitor, drives MSINK, a 3.75u/16u
+   sink on COMPARE that copies 7.5 times the current of the ramp diode
+   MRAMPDIODE. When RANGE falls, a 1 uA copy of IBIAS charges RAMP into that
+   diode, so the sink rises towards 7.5 uA, just above the 7 uA that
+   MTHRESHOLD sources, and the master hands its current to the slave. A
+   detector unit against 0.95 uA switches the ATPS off only once the diode
+   carries 95 % of its final current, and RAMP is then held at VIN with
+   every ramp current off. When RANGE rises, OFF falls at once and the sink
+   starts from its largest current, so the master stays off until 0.5 uA
+   and the diode discharge RAMP. At RANGE=1 a trickle of about 50 nA into a
+   stop diode holds RAMP just below the sink's threshold, which removes
+   about 1 us of dead time before a falling ramp. EN low still switches the
+   ATPS off at once.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After RANGE falls or rises
+        - fast, -20 C
+        - typical, -20 C
+        - slow, -20 C
+      * - sink at 3 uA after RANGE falls
+        - 1.8 us
+        - 2.3 us
+        - 2.7 us
+      * - master off after RANGE falls
+        - not read
+        - 3.7 us
+        - 4.2 to 4.7 us
+      * - ATPS off after RANGE falls
+        - 5.2 us
+        - 5.9 us
+        - 6.7 us
+      * - master back after RANGE rises
+        - not read
+        - 2.6 us
+        - 2.1 to 3.1 us
+
+   At RANGE=0 the ramp is not quite free of current. RAMP held at VIN
+   leaks about 0.23 uA through the capacitor's gate oxide and 0.06 uA
+   through the other gates on it, and iq_economy read 36.39 uA at typical
+   against 36.13 uA before.
+
+Linear ramps collapsed the rail
+   A sink driven from a RAMP charged by a fixed current, with a tanh or an
+   exponential current law, dropped VOUT by 240 to 840 mV at slow, -20 C.
+   The master held its current while the loop lowered the ATPS input
+   current and then let go within about 0.5 us once that current ran out,
+   while the slave at RANGE=0 needs about 2 us to take the load there,
+   limited by the push-pull stage's 3 pF boost capacitor. A narrow ramp
+   diode (0.5u/16u), a final sink current only 7 % above I0 and the trickle
+   into the stop diode spread the handover over the ramp.
+
+Holding RAMP below VIN lost an operating point
+   Holding RAMP one PMOS diode below VIN at RANGE=0 removed the gate
+   leakage (iq_economy 36.18 uA), but the extracted core then had no
+   operating point at slow, -20 C, no load, RANGE=0, and
+   phase_margin_economy gave no figure there. RAMP is held at VIN again.
+
+A short found by LVS
+   The first drawing shorted DONE_B to the drain column of the stop diode.
+   LVS of the core reported it, and DONE_B was rerouted.
+
+The rising edge at slow, -20 C
+   range_change_band still reads about 50 mV at slow, -20 C, 2 mA, mostly
+   on the rising edge. Once the sink falls through its last 2 uA the master
+   returns within about 0.5 us and VOUT overshoots by about 50 mV. Halving
+   the discharge current brought that to 44.6 mV and raised the settling
+   at 1 mA to 15.6 mV, so the 5 us settling window and the band pull the
+   ramp's rate in opposite directions at that corner. This is the third
+   recorded attempt at the band rows, after the ramp of the slave-sense
+   ATPS and the event release without a ramp.
+
+Enable clamp and READY
+   While READY is low, an NMOS follower MCLAMP (four 4u/0.5u fingers) from
+   VIN holds EA_OUT at one mirror gate-source voltage. Its gate comes from
+   a replica follower standing on a mirror unit (MCUNIT), fed by MCREF, a
+   0.3u/10u PMOS that works with the bias off. It sources only, and about
+   100 uA at 0.25 V under the level. READY is cleared while EN is low, set
+   after EN rises once a mirror unit reading EA_OUT (MRSENSE, through the
+   switch MRPASS) outruns 10/16 of the reference current, and then held by
+   MRHOLD until EN falls. The push-pull stage and the ATPS take READY as
+   their EN, so both gates stay at VIN until it is set. The trip lies 40 mV
+   under to 13 mV over the mirror level over the five corner and
+   temperature pairs (error amplifier alone, schematic). With READY set
+   nothing added carries current. The clamp is deliberately weaker than
+   the current that Cm draws while VOUT is still falling, so READY waits
+   until the rail has stopped falling and VOUT restarts from about 0 V.
+
+A stronger clamp set READY too early
+   With the follower four times wider, EA_OUT reached READY's window while
+   VOUT was still falling, and the peak after EN rose to 0.947 V (fast,
+   -20 C, 1 mA, 100 pF, schematic). The follower has four fingers again.
+
+READY's sense gate on EA_OUT added ringing
+   With the sense unit's gate wired straight to EA_OUT, ringing_full read
+   1.8866 mV at fast, 85 C, no load, 100 pF. Removing the sense device from
+   a copy of the extracted netlist gave 1.8484 mV, removing the clamp
+   1.8845 mV. The gate now reaches EA_OUT through MRPASS, which opens once
+   READY is set, and the point reads 1.8479 mV.
+
+MRPASS driven from a sagging node
+   MRPASS was first driven from PENDING, which sags before the inverter
+   trips and opened the switch early. At slow, -20 C READY then set only
+   with EA_OUT at 0.586 V. A separate inverter gives MRPASS a full-swing
+   WAITING, and the trip there is 9 mV under the level.
+
+A mismatch sample that limit-cycles
+   With the clamp and READY alone, load_step over the 30 mismatch samples
+   gave no figure at sample 22, which still swung 69 mV peak to peak in the
+   last window after the step back to 0.1 mA. On a copy of that sample's
+   deck with READY tied to EN and the clamp and MRPASS cut off EA_OUT, the
+   device count unchanged, the swing was 78.5 mV, so the new parts do not
+   cause it. Mismatch is drawn in netlist order from a fixed seed, so every
+   added device gives the later devices other offsets, and this draw found
+   the limit cycle at the low end of the push-pull reference ratio's
+   window (load_step_reference_ratio in signoff/pending). With the ramp as
+   well the draws change again and every sample settled. The window is as
+   narrow as before, so a later change of device count can find such a
+   sample again.
+
+First enable clamp, floor and tail boost, not in this release
+-------------------------------------------------------------
 
 Four parts were added to the error amplifier and drawn: a clamp that holds
 EA_OUT at its working level while READY is low, the READY latch, a floor

@@ -67,7 +67,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 |---|---|
 | 1 uA kick, 200 ns judged at 50 ps, ripple at most 2 mV | function, load_step, startup, shutdown, quiescent, supply_ramp, output_voltage |
 | the same kick at their own point before .noise or .ac, no figure if it rings | noise, psr |
-| 20 uA, 1 us load pulse, 50 ps steps from the pulse to the end, peak to peak 300 to 500 ns after it | ringing |
+| 20 uA, 1 us load pulse, 50 ps steps from 10 ns before its falling edge to the end, peak to peak 300 to 500 ns after it | ringing |
 | unwrapped phase on both probes, net -180 degree crossings at a gain of 1 or more, no margin where the gain is still 1 or more at 1 GHz; the least-damped closed-loop pair from a vector fit of the transfer from SENSE to VOUT | loop_gain |
 | a figure only where the swept load reached its last value; the handover as a bound where it lies outside the sweep | load_regulation, handover |
 | the same kick and window at the end of the run, and before RANGE rises in range_change; the run ends in the state it starts from, so its first level is checked on the coarse steps | range_change, enable_cycle, supply_dip, overload |
