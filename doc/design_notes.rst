@@ -1170,7 +1170,12 @@ This release adds a ramp at the RANGE edges to the ATPS and a clamp on
 EA_OUT with a READY latch to the error amplifier, both drawn. The figures
 below are from ``signoff sim`` runs of single benches on the extracted
 core of each part alone, with the bias and the pass cell from their
-schematics; the release run gives the figures of the two together.
+schematics. In the release run of the two together (``signoff run
+signoff/didcot_rail.toml -j 8`` on commit 56073b1) every enable_cycle point
+was met (at most 0.9219 V after EN rose), range_change settled within
+7.98 mV and kept the band except at slow, -20 C (53.6 mV at 2 mA, 100 pF),
+ringing_full read 1.813 mV at worst, and iq_economy 36.39 uA. The rows that
+the damping release met stayed met.
 
 RANGE ramp
    RAMP, a node with a 30u/20u NMOS capacitor, drives MSINK, a 3.75u/16u
@@ -1294,24 +1299,38 @@ A mismatch sample that limit-cycles
    narrow as before, so a later change of device count can find such a
    sample again.
 
+Operating points that need the transient fallback
+   In the release run (commit 56073b1) the noise bench's operating point at
+   slow, -20 C, RANGE=0, 1 mA (CL 0 and 100 pF) converged only after
+   ngspice's gmin stepping failed and its transient operating point took
+   over, and signoff noted that a node may float there. Those points printed
+   their figures as the other points did, and no other bench needed the
+   fallback. The READY latch and the RAMP hold are the two new parts with
+   more than one state at RANGE=0, and no run isolated which one it is.
+
 First enable clamp, floor and tail boost, not in this release
 -------------------------------------------------------------
 
 Four parts were added to the error amplifier and drawn: a clamp that holds
 EA_OUT at its working level while READY is low, the READY latch, a floor
 under EA_OUT, and a tail boost switched by a comparator of FB against VREF.
-The push-pull stage held GATE_SLAVE at VIN while READY was low. They are not
-in the macro. In the whole ``signoff run signoff/didcot_rail.toml -j 8`` on
-commit db606a8, which had them with the ATPS enabled by READY, two rows that
-the damping release meets were missed:
+The push-pull stage held GATE_SLAVE at VIN while READY was low. This form is
+not in the macro, and the clamp and READY of the event release replace its
+first two parts. In a whole ``signoff run signoff/didcot_rail.toml -j 8`` on
+a branch that was not kept, which had them with the ATPS enabled by READY,
+two rows that the damping release meets were missed:
 
 - ringing_full read 2.041 mV at fast, RANGE=1, 0 mA, 100 pF, 85 C, against
   1.841 mV before.
 - load_step over the mismatch samples gave no figure at sample 26, because
   VOUT still swung 73.7 mV peak to peak in the last window, 20 us after the
   step back to 0.1 mA. The tail boost switches on in the overshoot of that
-  step, and the likely cause is that with that sample's offset the boost
-  and the loop keep trading the rail. No run isolated it.
+  step, and the cause suspected then was that with that sample's offset
+  the boost and the loop keep trading the rail. No run isolated it.
+  The event release later found such a limit cycle at another sample with
+  none of these parts on EA_OUT (Event release, A mismatch sample that
+  limit-cycles), so the new draws of the mismatch, not the boost, are the
+  more likely cause.
 
 The same run met enable_cycle at every point and still missed supply_dip
 (1.068 V at fast, 85 C, 0.8 V dip, 1 mA, 100 pF) and the 5 mA overload at

@@ -427,7 +427,7 @@ Review of the mode changes
 
 These rows belong to the third review of the plan. The runs named are the
 event release's ``signoff run signoff/didcot_rail.toml -j 8`` on commit
-ee5b9a1 (extracted core, bias and pass cell from schematics), unless the row
+56073b1 (extracted core, bias and pass cell from schematics), unless the row
 says otherwise.
 
 .. list-table::
@@ -443,27 +443,30 @@ says otherwise.
      - RANGE falling at 2 mA takes VOUT to 0.148 V at slow, -20 C, and
        RANGE rising engages the master in 150 ns, so VOUT peaks at 1.016 V.
      - a mode change leaves the output band by up to 0.75 V
-     - Open. A ramped sink on COMPARE was built with the slave-sense ATPS,
-       which is not in the macro (R28). On its own extracted core it met
-       both rows at typical and fast and missed settling at slow, -20 C,
-       2 mA (15.1 mV).
-     - range_change_band and range_change_settling rows: 840.8 mV at slow, -20 C, 2 mA, CL 0 (492.7 mV with 450 Ohm), 22 of 36 current-load points outside; settling met at 2.97 mV at most
+     - Partly fixed. A sink on COMPARE ramps up to just above I0 when RANGE
+       falls, the ATPS is switched off only at the end of the ramp, and the
+       ramp runs back down after the ATPS is enabled when RANGE rises. The
+       band is met except at slow, -20 C, where the master still returns
+       within about 0.5 us once the sink falls through its last 2 uA (Design
+       notes, Event release).
+     - range_change_band and range_change_settling rows: band 53.6 mV at slow, -20 C, 2 mA, 100 pF (49.0 mV with 450 Ohm), 5 of 48 points outside, all at slow, -20 C; settling met at 7.98 mV at most
    * - R26
      - EN low for 1 us at RANGE=1, 1 mA peaks VOUT at 0.996 V, because Cm
        drags EA_OUT below VSS and a 0.3u/10u pull-up cannot restore it.
      - an EN glitch overshoots the band
-     - Open. The enable clamp and READY (R33) met every enable_cycle point
-       in the run on commit db606a8, and are not in the macro because that
-       run missed ringing_full and one load-step mismatch sample.
-     - enable_cycle rows: 0.9664 V at fast, RANGE=1, 1 mA, 100 pF, -20 C; RANGE=0 met at 0.9318 V; the floor rows met at -0.05 mV at worst
+     - Fixed by the clamp and READY of R33.
+     - enable_cycle rows: peak 0.9219 V at RANGE=1 (fast, 20 mA, CL 0, 85 C) and 0.9205 V at RANGE=0; floor -0.34 mV at worst
    * - R27
      - VIN dipping to 0.8 V peaks VOUT at 1.130 V, and a 30 mA overload at
        slow, -20 C at 1.017 V on release.
      - leaving dropout or overload overshoots the band
-     - Open for the dip. The floor and the tail boost (R34) left it at
-       1.068 V in the run on commit db606a8, because GATE_MASTER was still
-       near VSS when VIN returned. The overload rows are met.
-     - supply_dip_peak and overload rows: supply_dip_peak 1.137 V at fast, 0.8 V, 1 mA, 85 C; overload release 179.8 mV at worst (slow, RANGE=1, 85 C) and recovery 1.02 mV
+     - Open for the dip. The floor with the tail boost (R34) reached
+       1.068 V on a branch that was not kept, and an NMOS-input comparator
+       of FB against VREF switching current onto EA_OUT, or onto EA_OUT and
+       both gates, reached 1.011 to 1.042 V in copies of the supply_dip
+       decks (Design notes, Supply-dip comparator). The overload rows are
+       met.
+     - supply_dip_peak and overload rows: supply_dip_peak 1.137 V at fast, 0.8 V, 1 mA, 85 C; overload release 180.2 mV at worst (slow, RANGE=1, 85 C) and recovery 0.99 mV
    * - R28
      - The handover spreads from 0.113 to 0.662 mA, because the ATPS
        compares an NMOS current on EA_OUT with I0.
@@ -473,7 +476,7 @@ says otherwise.
        phase_margin_handover (27.5 degrees at typical, 5 mA, 100 pF) and
        phase_margin_full at slow, 20 mA (no crossing), so it is not in the
        macro (design notes, Slave-sense ATPS).
-     - handover and handover_mismatch: 0.113 to 0.662 mA over the corners, 0.05 (the first step) to 0.896 mA over the mismatch samples
+     - handover and handover_mismatch: 0.115 to 0.691 mA over the corners, 0.057 to 0.889 mA over the mismatch samples
    * - R31
      - The master path's onset pair, and I0's spread moving the onset
        between the sampled loads.
@@ -481,26 +484,29 @@ says otherwise.
      - Open. The row phase_margin_onset judges 0.9, 1.0, 1.2 and 1.5 times
        the handover that its own sweep finds. The gain cut from M waits for
        the slave-sense ATPS.
-     - phase_margin_onset: 44.2 degrees at slow, 85 C, 1.5 times the handover, 100 pF; no figure at three typical points at CL 0, where the fit did not decide
+     - phase_margin_onset: 44.3 degrees at slow, 85 C, 1.5 times the handover, 100 pF; no figure at typical, -20 C, 1.0 times the handover, CL 0, where the fit did not decide
    * - R32
      - A bounded pull-up on GATE_MASTER alone holds the master on until the
        ATPS's pull-down is lost and then lets go at once.
      - blocks the range_change rows
-     - Open, as R25.
-     - range_change rows
+     - Fixed as planned. The rate is bounded at COMPARE by the ramp of R25,
+       and GATE_MASTER is pulled to VIN only after it.
+     - range_change rows, as R25
    * - R33
      - Holding EA_OUT at VIN while EN is low pulls the rail to about -0.19 V
        at enable, and a short EN pulse at 20 mA needs about 100 uA from any
        hold.
      - blocks startup_floor and enable_cycle
-     - Open. A one-sided clamp at EA_OUT's working level while READY is
-       low, with GATE_SLAVE held until READY rises, was built and held back
-       (R26).
-     - enable_cycle and startup_floor: enable_cycle as R26; startup_floor met
+     - Fixed. A one-sided NMOS follower holds EA_OUT at one mirror
+       gate-source voltage while READY is low, about 100 uA at 0.25 V under
+       it, and the push-pull stage and the ATPS are enabled by READY, which
+       is set once EA_OUT is back near that level and held until EN falls.
+     - enable_cycle as R26; startup_floor -1.60 mV at worst (slow, RANGE=1, 85 C); startup_peak 0.9267 V at worst
    * - R34
      - EA_OUT climbs from 0.07 V at about 0.78 V/us after a dip, so VOUT
        passes about 1.05 V.
      - blocks the supply_dip and overload rows
-     - Open. The floor and the tail boost were built and held back with the
-       clamp (R26, R27).
-     - supply_dip_peak and overload rows, as R27.
+     - Open. The floor and the tail boost were built and held back (R27),
+       and neither comparator form of R27 acted within the 45 ns that the
+       0.4 V/us return of VIN leaves.
+     - supply_dip_peak and overload rows, as R27

@@ -18,13 +18,13 @@ The integrator's reference is the datasheet, [doc/datasheet.rst](doc/datasheet.r
  SENSE --> rppd divider, 4 units over 5 --> FB        bias (beta multiplier) --> IBIAS_EA, IBIAS_PP, IBIAS_ATPS
 ```
 
-Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode-connected PMOS at GATE_SLAVE, a 1:80 replica of the slave, lowers the push-pull gain as the load rises. COMPARE, the ATPS's internal node, is loaded by twelve NMOS gate capacitors that are small while the master is off and large once it conducts, so the master path is slow in small signal and fast in a load step. The boost branch of the push-pull stage has a 3 pF capacitor that is switched in at RANGE=0 only.
+Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode-connected PMOS at GATE_SLAVE, a 1:80 replica of the slave, lowers the push-pull gain as the load rises. COMPARE, the ATPS's internal node, is loaded by twelve NMOS gate capacitors that are small while the master is off and large once it conducts, so the master path is slow in small signal and fast in a load step. The boost branch of the push-pull stage has a 3 pF capacitor that is switched in at RANGE=0 only. When RANGE falls, a sink on COMPARE ramps up to just above I0 over several microseconds before the ATPS is switched off, and when RANGE rises it ramps down again, so the master hands its current over at a rate the loop follows. While EN is low a one-sided clamp holds EA_OUT at its working level, and an internal READY latch, set once EA_OUT is back near that level, enables the push-pull stage and the ATPS.
 
 ## Layout
 
 ![didcot_core layout](doc/didcot_core_layout.png)
 
-The drawn core measures 25,494 um2 (signoff's area of didcot_core) against the about 0.03 mm2 of the architecture's Budgets. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) lies above the channel, bottom plates on VOUT and top plates on EA_OUT. The area where the capacitor from VOUT to GATE_MASTER stood is left empty, so the outline did not change.
+The drawn core measures 32,665 um2 (signoff's area of didcot_core, 25,494 um2 before the RANGE ramp and the enable clamp) against the about 0.03 mm2 of the architecture's Budgets, so it is about 9 % over that figure. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors and, to their right, the ramp capacitor, the ramp sink and its detector and switches. The error amplifier's block is 48 um tall, as the push-pull stage, and holds the clamp and the READY latch in an NMOS row over its tail mirror and a PMOS row in its own well. READY runs on an inner track of the channel and has no pin. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) lies above the channel, bottom plates on VOUT and top plates on EA_OUT. The area where the capacitor from VOUT to GATE_MASTER stood is left empty, so the outline did not change.
 
 The error amplifier's input pair is a cross-quad of 11-finger halves with a dummy finger at both ends of each row. The mirrors that set the stage ratios are drawn from identical units with the diode in the middle or interdigitated: the push-pull stage's pull-up and pull-down mirrors (two units, diode, two units), its boost pull-down (twelve units, diode, twelve units) and its reference row (the boost reference, four reference units and the diode, all 2u/2u), and the ATPS's pull-down mirror (four units, diode, four units) and its PMOS mirror from IBIAS. Every NMOS row has its own substrate tie, and the n-wells are tied to VIN. The picture is made by `make layout-png` (KLayout's Python module) and is generated.
 
@@ -75,73 +75,73 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit ee5b9a1 (the event release's circuit, which is the damping release's circuit with the new testbenches and rows), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 36 of 45 items in 1,704 s, and both planted faults were caught. The nine failures are the handover and its mismatch row, the load step over the mismatch samples, phase_margin_onset, the two range_change band rows, enable_cycle_peak_full, supply_dip_peak and a pending row that no longer failed, which was then removed. Every failing row is listed in signoff/pending. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because three of its 48 points gave no figure and signoff then wrote none of its values. Its lowest printed figure was 44.2 degrees (slow, 85 C, 1.5 times the handover, 100 pF), and at the three typical points at CL 0 the closed-loop fit found a 2.08 MHz pair at one order only and did not decide.
+The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 (the event release: the RANGE ramp in the ATPS and the enable clamp with READY in the error amplifier, both drawn), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 37 of 45 items in 3,444 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows and supply_dip_peak, which signoff/pending lists, and the pending row of enable_cycle_peak_full, which this run met and which was then removed. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because one of its 48 points (typical, -20 C, 1.0 times the handover, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 44.3 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 45.46 | 50.59 | 75.45 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.01 | 50.15 | 75.85 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.62 | 122.4 | 143.4 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.76 | 29.31 | 38.46 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.31 | 122.3 | 132.1 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `output_noise_stretch` | Output noise 10 kHz to 1 MHz at 1 mA, stretch | at most 120 | 60.31 | 122.3 | 132.1 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | missed (stretch) |
-| `psr` | PSR at 100 kHz, 10 mA | at most -20 | -43.30 | -37.83 | -32.69 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `psr_stretch` | PSR at 100 kHz, 10 mA, stretch | at most -28 | -43.30 | -37.83 | -32.69 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met (stretch) |
-| `load_regulation` | Load regulation over 0 to 20 mA, RANGE=1 | at most 0.3 | 0.08247 | 0.1320 | 0.1442 | mV/mA | slow, RANGE=1, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 45.41 | 50.42 | 75.54 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.04 | 50.19 | 79.17 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.74 | 129.5 | 144.0 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.90 | 28.85 | 38.69 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.12 | 122.5 | 132.2 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise_stretch` | Output noise 10 kHz to 1 MHz at 1 mA, stretch | at most 120 | 60.12 | 122.5 | 132.2 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | missed (stretch) |
+| `psr` | PSR at 100 kHz, 10 mA | at most -20 | -43.24 | -37.88 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `psr_stretch` | PSR at 100 kHz, 10 mA, stretch | at most -28 | -43.24 | -37.88 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met (stretch) |
+| `load_regulation` | Load regulation over 0 to 20 mA, RANGE=1 | at most 0.3 | 0.08380 | 0.1339 | 0.1465 | mV/mA | slow, RANGE=1, 85 C | extracted core, bias and pass cell from schematics | met |
 | `vout` | VOUT untrimmed, both ranges, 0 and 2 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8978 | 0.9015 | 0.9021 | V | slow, RANGE=0, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
 | `vout_full_load` | VOUT untrimmed, RANGE=1, 20 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8984 | 0.8990 | 0.8995 | V | slow, RANGE=1, 20 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `vout_mismatch` | VOUT untrimmed, fixed-seed mismatch, no load | 0.864 to 0.936 | 0.8983 | 0.9037 | 0.9037 | V | typical, RANGE=0, 0 mA, sample 25 | extracted core, bias and pass cell from schematics | met |
-| `iq_economy` | No-load quiescent current, RANGE=0, CL 0 and 100 pF | at most 40 | 36.13 | 36.13 | 36.13 | uA | typical, RANGE=0, CL 0 | extracted core, bias and pass cell from schematics | met |
-| `iq_full` | No-load quiescent current, RANGE=1, CL 0 and 100 pF | at most 80 | 43.11 | 43.11 | 43.11 | uA | typical, RANGE=1, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `vout_mismatch` | VOUT untrimmed, fixed-seed mismatch, no load | 0.864 to 0.936 | 0.8979 | 0.9056 | 0.9056 | V | typical, RANGE=0, 0 mA, sample 12 | extracted core, bias and pass cell from schematics | met |
+| `iq_economy` | No-load quiescent current, RANGE=0, CL 0 and 100 pF | at most 40 | 36.39 | 36.39 | 36.39 | uA | typical, RANGE=0, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `iq_full` | No-load quiescent current, RANGE=1, CL 0 and 100 pF | at most 80 | 43.71 | 43.71 | 43.71 | uA | typical, RANGE=1, CL 0 | extracted core, bias and pass cell from schematics | met |
 | `function_typical` | Whole regulator through its operating sequence, typical, CL 0 and 100 pF | at most 36 | 1.248 | 1.258 | 1.258 | mV | typical, CL 100 pF | extracted core, bias and pass cell from schematics | met |
-| `function_corners` | Whole regulator through its operating sequence, every corner, CL 0 and 100 pF | at most 36 | 0.8329 | 1.400 | 2.225 | mV | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `startup_enable` | EN rising to VOUT within 4%, 1 mA, CL 0 and 100 pF | at most 50 | 0.8396 | 1.651 | 2.330 | us | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `function_corners` | Whole regulator through its operating sequence, every corner, CL 0 and 100 pF | at most 36 | 0.8329 | 1.401 | 2.225 | mV | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_enable` | EN rising to VOUT within 4%, 1 mA, CL 0 and 100 pF | at most 50 | 1.007 | 1.842 | 2.542 | us | slow, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
 | `startup_supply_ramp` | VOUT after a 1 ms VIN ramp with EN tied to VIN, 1 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.9004 | 0.9007 | 0.9010 | V | fast, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `model_undershoot_error` | Model against transistors, load-step undershoot | at most 25 | 1.395 | 1.395 | 16.25 | % | fast | model against extracted core | met |
-| `startup_peak` (project) | Peak VOUT after EN rises, 0 and 1 mA, both ranges, CL 100 pF | at most 0.936 | 0.9115 | 0.9234 | 0.9290 | V | fast, RANGE=0, 1 mA, -20 C | extracted core, bias and pass cell from schematics | met |
-| `startup_floor` (project) | Lowest VOUT through start-up from EN, no load, both ranges, CL 0 | at least -0.05 | -0.0009007 | -8.002e-05 | 0.1494 | V | slow, RANGE=1, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `handover` (project) | Load at which the master carries 10 %, RANGE=1 | 0.25 to 1 | 0.1129 | 0.2249 | 0.6618 | mA | slow, RANGE=1, -20 C | extracted core, bias and pass cell from schematics | missed |
-| `shutdown_peak` (project) | Peak VOUT after EN falls, no load, CL 0 and 100 pF | at most 0.936 | 0.9006 | 0.9016 | 0.9021 | V | fast, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `phase_margin_handover` (project) | Phase margin through the handover, RANGE=1, 0.25 to 10 mA, CL 0, 30 and 100 pF | at least 45 | 45.64 | 52.94 | 89.02 | deg | slow, RANGE=1, 0.25 mA, CL 100 pF | extracted core, bias and pass cell from schematics | met |
-| `function_ripple` (project) | Peak-to-peak VOUT at each settled level of the operating sequence, CL 0 and 100 pF | at most 2 | 0.07300 | 0.1501 | 0.1501 | mV | typical, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `ringing_full` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at most 2 | 0.005400 | 1.289 | 1.841 | mV | fast, RANGE=1, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04460 | 1.347 | 1.810 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 53.56 | 242.9 | 242.9 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 13 | extracted core, bias and pass cell from schematics | missed |
-| `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 20.42 | 30.23 | 30.23 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 29 | extracted core, bias and pass cell from schematics | met |
-| `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05000 | 0.05000 | 0.8963 | mA | typical, RANGE=1, -20 C, sample 22 | extracted core, bias and pass cell from schematics | missed |
+| `model_undershoot_error` | Model against transistors, load-step undershoot | at most 25 | 1.499 | 1.499 | 16.36 | % | fast | model against extracted core | met |
+| `startup_peak` (project) | Peak VOUT after EN rises, 0 and 1 mA, both ranges, CL 100 pF | at most 0.936 | 0.9107 | 0.9211 | 0.9267 | V | fast, RANGE=0, 1 mA, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_floor` (project) | Lowest VOUT through start-up from EN, no load, both ranges, CL 0 | at least -0.05 | -0.001595 | 0.0001733 | 0.1493 | V | slow, RANGE=1, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `handover` (project) | Load at which the master carries 10 %, RANGE=1 | 0.25 to 1 | 0.1149 | 0.2304 | 0.6912 | mA | slow, RANGE=1, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `shutdown_peak` (project) | Peak VOUT after EN falls, no load, CL 0 and 100 pF | at most 0.936 | 0.9007 | 0.9018 | 0.9022 | V | fast, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_handover` (project) | Phase margin through the handover, RANGE=1, 0.25 to 10 mA, CL 0, 30 and 100 pF | at least 45 | 45.52 | 52.81 | 87.21 | deg | slow, RANGE=1, 0.25 mA, CL 100 pF | extracted core, bias and pass cell from schematics | met |
+| `function_ripple` (project) | Peak-to-peak VOUT at each settled level of the operating sequence, CL 0 and 100 pF | at most 2 | 0.07320 | 0.1502 | 0.1502 | mV | typical, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_full` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at most 2 | 0.005400 | 1.292 | 1.813 | mV | fast, RANGE=1, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04460 | 1.352 | 1.814 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 59.60 | 230.1 | 230.1 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 5 | extracted core, bias and pass cell from schematics | missed |
+| `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 19.39 | 28.92 | 28.92 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 25 | extracted core, bias and pass cell from schematics | met |
+| `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05681 | 0.05681 | 0.8893 | mA | typical, RANGE=1, -20 C, sample 11 | extracted core, bias and pass cell from schematics | missed |
 | `phase_margin_onset` (project) | Phase margin at 0.9, 1.0, 1.2 and 1.5 times the handover that the deck's own sweep finds, RANGE=1, CL 0 and 100 pF | at least 45 |  |  |  | deg |  | extracted core, bias and pass cell from schematics | not run |
-| `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.619 | 814.4 | 840.8 | mV | slow, 2 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | missed |
-| `range_change_band_resistive` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 450 ohm load, CL 0 and 100 pF | at most 36 | 109.6 | 382.0 | 492.7 | mV | slow, 2 mA, CL 0, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | missed |
-| `range_change_settling` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 9 | 0.05290 | 0.8259 | 2.974 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `range_change_settling_resistive` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 450 ohm load, CL 0 and 100 pF | at most 9 | 0.06590 | 0.3047 | 1.357 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_peak_full` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at most 0.936 | 0.9091 | 0.9562 | 0.9664 | V | fast, RANGE=1, 1 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
-| `enable_cycle_peak_economy` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=0, 1 mA, CL 0 and 100 pF | at most 0.936 | 0.9159 | 0.9298 | 0.9318 | V | fast, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_floor_full` (project) | Lowest VOUT through the EN pulses, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at least -0.05 | -4.932e-05 | -4.932e-05 | 0.0001909 | V | typical, RANGE=1, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_floor_economy` (project) | Lowest VOUT through the EN pulses, RANGE=0, 1 mA, CL 0 and 100 pF | at least -0.05 | -4.354e-05 | -4.354e-05 | 0.0001762 | V | typical, RANGE=0, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `supply_dip_peak` (project) | Peak VOUT after VIN returns from 5 us at 1.0 or 0.8 V, RANGE=1, 1 and 10 mA, CL 0 and 100 pF | at most 0.936 | 0.9045 | 1.132 | 1.137 | V | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, dip_v=0.8 | extracted core, bias and pass cell from schematics | missed |
-| `overload_release_full` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 30 mA ends, RANGE=1, 1 mA base, CL 0 and 100 pF | at most 200 | 58.65 | 103.7 | 179.8 | mV | slow, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
-| `overload_release_economy` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 5 mA ends, RANGE=0, 1 mA base, CL 0 and 100 pF | at most 200 | 12.68 | 54.03 | 118.4 | mV | slow, RANGE=0, 1 mA, CL 100 pF, -20 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
-| `overload_recovery_full` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 30 mA overload ends, RANGE=1, CL 0 and 100 pF | at most 36 | 0.3915 | 0.7606 | 1.019 | mV | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
-| `overload_recovery_economy` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 5 mA overload ends, RANGE=0, CL 0 and 100 pF | at most 36 | 0.3876 | 0.5872 | 0.8270 | mV | slow, RANGE=0, 1 mA, CL 0, 85 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
+| `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.750 | 28.27 | 53.65 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `range_change_band_resistive` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 450 ohm load, CL 0 and 100 pF | at most 36 | 12.48 | 25.85 | 48.95 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | missed |
+| `range_change_settling` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 9 | 0.7114 | 1.736 | 7.981 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `range_change_settling_resistive` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 450 ohm load, CL 0 and 100 pF | at most 9 | 0.8498 | 1.669 | 5.392 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_peak_full` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at most 0.936 | 0.9071 | 0.9178 | 0.9219 | V | fast, RANGE=1, 20 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_peak_economy` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=0, 1 mA, CL 0 and 100 pF | at most 0.936 | 0.9106 | 0.9164 | 0.9205 | V | fast, RANGE=0, 1 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_full` (project) | Lowest VOUT through the EN pulses, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at least -0.05 | -0.0003372 | -0.00031 | 1.17e-05 | V | fast, RANGE=1, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_economy` (project) | Lowest VOUT through the EN pulses, RANGE=0, 1 mA, CL 0 and 100 pF | at least -0.05 | -0.0003412 | -0.0003129 | -3.213e-05 | V | fast, RANGE=0, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `supply_dip_peak` (project) | Peak VOUT after VIN returns from 5 us at 1.0 or 0.8 V, RANGE=1, 1 and 10 mA, CL 0 and 100 pF | at most 0.936 | 0.9045 | 1.132 | 1.137 | V | fast, RANGE=1, 1 mA, CL 0, 85 C, dip_v=0.8 | extracted core, bias and pass cell from schematics | missed |
+| `overload_release_full` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 30 mA ends, RANGE=1, 1 mA base, CL 0 and 100 pF | at most 200 | 58.27 | 103.5 | 180.2 | mV | slow, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_release_economy` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 5 mA ends, RANGE=0, 1 mA base, CL 0 and 100 pF | at most 200 | 12.69 | 54.11 | 118.0 | mV | slow, RANGE=0, 1 mA, CL 100 pF, -20 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_full` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 30 mA overload ends, RANGE=1, CL 0 and 100 pF | at most 36 | 0.3736 | 0.7329 | 0.9881 | mV | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_economy` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 5 mA overload ends, RANGE=0, CL 0 and 100 pF | at most 36 | 0.3877 | 0.5873 | 0.8271 | mV | slow, RANGE=0, 1 mA, CL 0, 85 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
 | `model_unity_gain` (project) | Unity-gain frequency that the model takes from the loop gain at 0.1 mA, RANGE=1, 100 pF | 600000 to 1.6e+06 | 6.772e+05 | 9.201e+05 | 1.315e+06 | Hz | slow | model against extracted core | met |
-| `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.01 | 100.8 | 129.3 | mV | slow | model against extracted core | met |
+| `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.02 | 100.8 | 129.4 | mV | slow | model against extracted core | met |
 
 Every phase-margin figure is the worst of three readings of the same AC runs, and at the four worst points the damping of the least-damped closed-loop pair sets it:
 
 | Point | Damping ratio | Pair | Margin | Sense probe | Inner probe |
 |---|---|---|---|---|---|
-| slow, RANGE=1, 0.5 mA, 100 pF, 85 C | 0.426 | 4.63 MHz | 45.5 deg | 92.3 deg | 55.6 deg |
-| slow, RANGE=1, 0.25 mA, 100 pF, -20 C | 0.428 | 4.49 MHz | 45.6 deg | 92.9 deg | 55.2 deg |
-| fast, RANGE=0, 0 mA, CL 0, -20 C | 0.454 | 15.0 MHz | 48.0 deg | 87.6 deg | 49.0 deg |
+| slow, RANGE=1, 0.5 mA, 100 pF, 85 C | 0.425 | 4.60 MHz | 45.4 deg | 92.3 deg | 55.7 deg |
+| slow, RANGE=1, 0.25 mA, 100 pF | 0.426 | 4.45 MHz | 45.5 deg | 92.9 deg | 55.5 deg |
+| fast, RANGE=0, 0 mA, CL 0, -20 C | 0.455 | 15.0 MHz | 48.0 deg | 87.6 deg | 49.1 deg |
 | fast, RANGE=1, 0 mA, CL 0, -20 C | 0.459 | 15.0 MHz | 48.4 deg | 87.6 deg | 49.1 deg |
 
-No point lies below a damping ratio of 0.42. Eleven miss the architecture's design targets (0.55 at typical, 0.48 elsewhere), which the design notes list. Two points show no complex pair that carries 1 % of the transfer. The ringing rows read the residue of a 20 uA pulse 300 to 500 ns after it ends. At no load VOUT falls through the whole window from a 5 to 7 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), is judged on the extracted core by `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed and both layout faults caught. `make crossings` was not rerun on this release; its last run (ffd4797, schematic) is in the design notes.
+No point lies below a damping ratio of 0.42. Eleven miss the architecture's design targets (0.55 at typical, 0.48 elsewhere), which the design notes list. Four points show no complex pair that two fit orders agree on, and the pairs that one order found there have damping ratios of 0.95 to 0.98. The ringing rows read the residue of a 20 uA pulse 300 to 500 ns after it ends. At no load VOUT falls through the whole window from a 5 to 7 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), is judged on the extracted core by `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed and both layout faults caught. `make crossings` was not rerun on this release; its last run (ffd4797, schematic) is in the design notes.
 
 The loop-gain bench reads the loop at three places and fits one closed-loop transfer. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path. Phase is unwrapped and -180 degree crossings are counted net, and a probe whose gain is still 1 or more at 1 GHz gives no margin. The voltage run of the sense probe also gives the transfer from SENSE to VOUT with the loop closed, whose poles are the loop's own. scripts/damping_fit.tcl fits it at orders 10, 12 and 14 (relaxed vector fitting, unstable poles left where they fall) and keeps the pairs up to 500 MHz that carry at least 1 % of the transfer and that a second order finds within 5 % in frequency and 0.03 in damping. The least damped of them gives the margin of the second-order loop with the same damping, atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), so 0.42 reads 45 degrees and a growing pair a negative margin. The figure is the worst of the two probes' margins and that margin, and a fit that does not decide leaves no figure. A general return ratio at DRIVE with SENSE closed, from two more injections, is printed beside them as drive_phase_margin_deg for information. It reads 43.5 to 44.5 degrees at the slow points at 0.25 and 0.5 mA with 100 pF, where the pair's damping is 0.43 to 0.48, so it ranks those points as the fit does but reads about 2 degrees lower. At the 22 points with no load (CL 0 and 100 pF) it reads near -400 degrees, because its phase rises through -180 degrees at high gain there and the crossing count assumes a stable open loop at that break.
 
 ## Plots
 
-`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI. The pass that made the committed plots (commit 0080513, the circuit of the Results, with a new virtual environment) took about 25 minutes of wall time on two cores while other simulations ran beside it, longer than before because the load-step rows over the mismatch samples now run with the typical points.
+`make plots` runs scripts/plots.py, which simulates the points below with `signoff sim` and writes the datasheet's plots to doc/plots/. For the waveforms and the wide sweeps it copies the decks of signoff's runs, adds a `wrdata` line (the PSR deck also gets an AC sweep from 1 kHz to 100 MHz in place of its single point) and reruns them in ngspice, two at a time. The core is simulated from its extracted layout and the bias and the pass cell from their schematics, as in the Results. The plots are generated, and each names its bench, corner and commit in a footnote. The typical points run at the typical corner's own 27 C (`--at temp=27`), whereas the rows run at -20 and 85 C, so those plots do not show the figures of the typical column above. The target installs matplotlib into a virtual environment under build/ and is not part of CI. The committed plots were not remade for the event release. The pass that made them (commit 0080513, the damping release's circuit, with a new virtual environment) took about 25 minutes of wall time on two cores while other simulations ran beside it, longer than before because the load-step rows over the mismatch samples now run with the typical points.
 
 | Plot | Content |
 |---|---|
@@ -157,7 +157,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit ee5b9a1 took 1,704 s for its spec check and 64 s for its two planted faults, 29 min 29 s of wall time and 231 CPU-minutes of user time, with no other simulation on the machine. Its four event testbenches, the onset points and the handover over the mismatch samples add 276 runs to the damping release's, 56 CPU-minutes by the times of their run folders. With the enable clamp, floor and tail boost in the error amplifier (commit db606a8, not in the macro) the same spec check took 2,351 s. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 took 3,444 s for its spec check and 171 s for its two planted faults, 60 min 16 s of wall time and 469 CPU-minutes of user time (`/usr/bin/time`), with no other simulation on the machine. Most of a run's time goes into the 50 ps windows: at typical, an output_voltage run spends 0.6 s in its operating point, 1.9 s in its whole transient without the window and about 29 s with it. The ringing deck now holds 50 ps steps from 10 ns before the pulse's falling edge instead of from the pulse, which read the same ringing within 0.3 uV at typical and took 964 instead of 2,209 CPU-seconds there. A side-by-side run of one output_voltage point with and without this release's circuit took 31.8 and 27.4 s, so the added devices cost about 16 %. The same circuit before this release (commit 885bcba) took 2,190 CPU-seconds for load_step and 1,766 for output_voltage at typical alone in `signoff sim` runs that shared the machine with other work. The previous release's whole run was not repeated on this machine, so how much of the rise from its 1,704 s comes from the machine was not measured. The whole CI run took CI_TIME, over the 30 minutes that the project allows itself on 8 cores. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
