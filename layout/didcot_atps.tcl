@@ -8,16 +8,6 @@ proc atps_device {inst type w l nf left bottom {flip 0}} {
     return [mos $inst $type $w $l $nf $x $y $flip]
 }
 
-# column metal1 carried to a tie or a strap at y; a short column's metal2 goes along for its area
-proc atps_tie {dev k y} {
-    lassign [dict get $dev col] lo hi
-    set x [column $dev $k]
-    vwire metal1 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}]
-    if {$hi - $lo < 0.7} {
-        vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
-    }
-}
-
 # column metal2 carried to a track at y, with the via2 there
 proc atps_drop {dev k y} {
     lassign [dict get $dev col] lo hi
@@ -58,7 +48,7 @@ proc atps_draw {} {
     ptapv 63.92 0.2 64.36 28.94
     foreach dev $caps tie {0.42 11.82} {
         for {set k 0} {$k <= 6} {incr k} {
-            atps_tie $dev $k $tie
+            tie_column $dev $k $tie
         }
         gatestrap $dev
     }
@@ -107,10 +97,10 @@ proc atps_draw {} {
     set ibias 24.78
     rect metal1 [lindex [dict get $keepleft gate] 0] [expr {$ibias - 0.1}] \
         [lindex [dict get $keepright gate] 1] [expr {$ibias + 0.1}]
-    atps_tie $bias 0 $ibias
+    tie_column $bias 0 $ibias
     foreach dev $mirror sources {{1} {1} {1} {0} {1}} {
         foreach k $sources {
-            atps_tie $dev $k $vin_high
+            tie_column $dev $k $vin_high
         }
     }
     set track_ibias 27.5
@@ -135,16 +125,16 @@ proc atps_draw {} {
 
     # small pmos wiring
     foreach dev [list $enable $off $inverterp] k {1 0 0} {
-        atps_tie $dev $k $vin_low
+        tie_column $dev $k $vin_low
     }
-    atps_tie $nandp 1 $vin_low
+    tie_column $nandp 1 $vin_low
     for {set k 1} {$k < 8} {incr k 2} {
-        atps_tie $diodes $k $vin_low
+        tie_column $diodes $k $vin_low
     }
     lassign [dict get $diodes head] lo hi
     rect metal1 26.15 [expr {$lo - 0.02}] 30.53 [expr {$hi + 0.02}]
     for {set k 0} {$k <= 8} {incr k 2} {
-        atps_tie $diodes $k [headline $diodes]
+        tie_column $diodes $k [headline $diodes]
         atps_drop $diodes $k $track_out
     }
     atps_drop $off 1 $track_out
@@ -156,9 +146,9 @@ proc atps_draw {} {
 
     # nand and inverter
     foreach dev [list $nandn $invertern $clamp] k {0 1 1} {
-        atps_tie $dev $k $vss_rail
+        tie_column $dev $k $vss_rail
     }
-    atps_tie $switch 0 $vss_rail
+    tie_column $switch 0 $vss_rail
     atps_drop $inverterp 1 $track_on
     atps_drop $invertern 0 $track_on
     atps_drop $nandp 0 $track_off
@@ -197,11 +187,11 @@ proc atps_draw {} {
     lassign [dict get $downleft head] lo hi
     rect metal1 [lindex [dict get $downleft gate] 0] [expr {$lo - 0.02}] \
         [lindex [dict get $downright gate] 1] [expr {$hi + 0.02}]
-    atps_tie $downdiode 0 [headline $downleft]
-    atps_tie $downdiode 1 $vss_rail
+    tie_column $downdiode 0 [headline $downleft]
+    tie_column $downdiode 1 $vss_rail
     foreach dev [list $downleft $downright] {
         foreach k {1 3} {
-            atps_tie $dev $k $vss_rail
+            tie_column $dev $k $vss_rail
         }
         foreach k {0 2 4} {
             atps_drop $dev $k $track_down
@@ -233,8 +223,8 @@ proc atps_draw {} {
     ptap 64.4 33.0 86.8 33.44
     ptapv 64.36 0.2 65.0 33.44
     foreach k {0 1} {
-        atps_tie $capa $k 0.42
-        atps_tie $capb $k 16.82
+        tie_column $capa $k 0.42
+        tie_column $capb $k 16.82
     }
     gatestrap $capa
     gatestrap $capb
@@ -258,8 +248,8 @@ proc atps_draw {} {
     gatestrap $falldiode "" 104.66
     gatestrap $fall
     gatestrap $rampdiode 88.0
-    atps_tie $falldiode 1 [headline $falldiode]
-    atps_tie $rampdiode 0 [headline $rampdiode]
+    tie_column $falldiode 1 [headline $falldiode]
+    tie_column $rampdiode 0 [headline $rampdiode]
     vwire metal2 [column $rampdiode 0] 10.45 [headline $rampdiode] 0.2
     vwire metal2 [column $rampdiode 1] 10.45 11.25 0.2
     vwire metal2 [column $detect 1] 5.75 6.5 0.2
@@ -287,7 +277,7 @@ proc atps_draw {} {
     # stop diode under the fall mirror, so RAMP rests just below the sink's threshold
     set stop [atps_device xmstop $nmos 4 16 1 88.0 17.5]
     gatestrap $stop 88.0
-    atps_tie $stop 0 [headline $stop]
+    tie_column $stop 0 [headline $stop]
     hwire metal1 19.5 [column $stop 1] 108.4
     via via1 108.4 19.5
     via via1 97.5 [headline $stop]
@@ -298,9 +288,9 @@ proc atps_draw {} {
     set diodeswitch [atps_device xmdiodeswitch $nmos 1 0.13 2 111.0 1.0]
     set fallswitch [atps_device xmfallswitch $nmos 0.5 0.13 1 113.0 1.5]
     set nanddone [atps_device xmnanddone $nmos 0.5 0.13 1 114.4 1.5]
-    atps_tie $diodeswitch 0 0.42
-    atps_tie $diodeswitch 2 0.42
-    atps_tie $nanddone 0 0.42
+    tie_column $diodeswitch 0 0.42
+    tie_column $diodeswitch 2 0.42
+    tie_column $nanddone 0 0.42
     atps_drop $diodeswitch 1 15.8
     atps_drop $fallswitch 0 16.5
     atps_drop $fallswitch 1 13.0
@@ -336,13 +326,13 @@ proc atps_draw {} {
     vwire metal1 88.4 27.82 $vin_high
     hwire metal1 $vin_high 21.6 88.55 0.24
     foreach dev [list $rampup $fallref $detectup] {
-        atps_tie $dev 1 27.82
+        tie_column $dev 1 27.82
     }
-    atps_tie $hold 0 27.82
+    tie_column $hold 0 27.82
 
     # trickle under the well tie, gate contacts below
     set trickle [atps_device xmtrickle $pmos 0.5 10 1 88.25 26.5 1]
-    atps_tie $trickle 0 27.82
+    tie_column $trickle 0 27.82
     atps_drop $trickle 1 13.0
     gatestrap $trickle
     via via1 89.8 [headline $trickle]

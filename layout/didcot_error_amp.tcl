@@ -70,16 +70,6 @@ proc amp_pair_gate {dev side positions line} {
     }
 }
 
-# column metal1 carried to a tie at y, with its metal2 along on a short column
-proc amp_tie {dev k y} {
-    lassign [dict get $dev col] lo hi
-    set x [column $dev $k]
-    vwire metal1 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}]
-    if {$hi - $lo < 0.7} {
-        vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
-    }
-}
-
 # Column metal2 carried to a metal3 track at y. A short column's metal1 is stretched away from
 # the gate contacts, as the kit's pad alone is under the metal1 minimum area.
 proc amp_drop {dev k y} {
@@ -165,15 +155,15 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
 
     # clamp reference and replica
     amp_drop $off 0 $gate_line
-    amp_tie $off 1 $vss_line
+    tie_column $off 1 $vss_line
     amp_gate_drop $off 4.4 $ready_line
     amp_drop $replica 0 $gate_line
     amp_diode $replica 0
     hwire metal1 41.3 [column $replica 1] [column $unit 0] 0.2
     amp_diode $unit 0
-    amp_tie $unit 1 $vss_line
+    tie_column $unit 1 $vss_line
     amp_drop $ref 0 $gate_line
-    amp_tie $ref 1 $vin_tie
+    tie_column $ref 1 $vin_tie
     amp_gate_drop $ref 7.6 $ready_line
 
     # clamp follower, drains to VIN below the row and sources to OUT above it
@@ -195,34 +185,34 @@ proc amp_clamp_draw {vss_x out_x en_x vin_x ready_x} {
     hwire metal1 41.0 [column $pass 1] [column $ground 0] 0.16
     vwire metal2 [column $pass 1] 40.3 41.08 0.2
     amp_drop $ground 0 $gate_line
-    amp_tie $ground 1 $vss_line
+    tie_column $ground 1 $vss_line
     amp_gate_drop $ground 20.1 $ready_line
     amp_gate_drop $sense 21.4 $gate_line
     hwire metal3 $gate_line [column $ground 0] 21.4
 
     # latch
     amp_drop $sense 0 $pending_line
-    amp_tie $sense 1 $vss_line
+    tie_column $sense 1 $vss_line
     amp_drop $hold 0 $pending_line
-    amp_tie $hold 1 $vss_line
+    tie_column $hold 1 $vss_line
     amp_gate_drop $hold 27.6 $ready_line
     amp_drop $invn 0 $ready_line
-    amp_tie $invn 1 $vss_line
+    tie_column $invn 1 $vss_line
     amp_gate_drop $invn 32.85 $pending_line
     amp_drop $trip 0 $pending_line
-    amp_tie $trip 1 $vin_tie
+    tie_column $trip 1 $vin_tie
     amp_gate_drop $trip 23.0 $ready_line
     amp_drop $reset 0 $pending_line
-    amp_tie $reset 1 $vin_tie
+    tie_column $reset 1 $vin_tie
     amp_gate_drop $reset 33.9 $en_line
     amp_drop $invp 0 $ready_line
-    amp_tie $invp 1 $vin_tie
+    tie_column $invp 1 $vin_tie
     amp_gate_drop $invp 36.4 $pending_line
-    amp_tie $waitp 0 $vin_tie
+    tie_column $waitp 0 $vin_tie
     amp_drop $waitp 1 $waiting_line
     amp_gate_drop $waitp [column $waitp 0] $ready_line
     amp_drop $waitn 0 $waiting_line
-    amp_tie $waitn 1 $vss_line
+    tie_column $waitn 1 $vss_line
     amp_gate_drop $waitn 35.4 $ready_line
 
     # tracks to the block's lines

@@ -139,6 +139,16 @@ proc finger {dev k} {
     lindex [dict get $dev fingers] $k
 }
 
+# column metal1 carried to a tie or a strap at y; a short column's metal2 goes along for its area
+proc tie_column {dev k y} {
+    lassign [dict get $dev col] lo hi
+    set x [column $dev $k]
+    vwire metal1 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}]
+    if {$hi - $lo < 0.7} {
+        vwire metal2 $x [expr {min($y, $lo)}] [expr {max($y, $hi)}] 0.2
+    }
+}
+
 proc headline {dev} {
     lassign [dict get $dev head] lo hi
     expr {($lo + $hi) / 2.0}
