@@ -157,7 +157,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 took 3,444 s for its spec check and 171 s for its two planted faults, 60 min 16 s of wall time and 469 CPU-minutes of user time (`/usr/bin/time`), with no other simulation on the machine. Most of a run's time goes into the 50 ps windows: at typical, an output_voltage run spends 0.6 s in its operating point, 1.9 s in its whole transient without the window and about 29 s with it. The ringing deck now holds 50 ps steps from 10 ns before the pulse's falling edge instead of from the pulse, which read the same ringing within 0.3 uV at typical and took 964 instead of 2,209 CPU-seconds there. A side-by-side run of one output_voltage point with and without this release's circuit took 31.8 and 27.4 s, so the added devices cost about 16 %. The same circuit before this release (commit 885bcba) took 2,190 CPU-seconds for load_step and 1,766 for output_voltage at typical alone in `signoff sim` runs that shared the machine with other work. The previous release's whole run was not repeated on this machine, so how much of the rise from its 1,704 s comes from the machine was not measured. The whole CI run took CI_TIME, over the 30 minutes that the project allows itself on 8 cores. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 took 3,444 s for its spec check and 171 s for its two planted faults, 60 min 16 s of wall time and 469 CPU-minutes of user time (`/usr/bin/time`), with no other simulation on the machine. Most of a run's time goes into the 50 ps windows: at typical, an output_voltage run spends 0.6 s in its operating point, 1.9 s in its whole transient without the window and about 29 s with it. The ringing deck now holds 50 ps steps from 10 ns before the pulse's falling edge instead of from the pulse, which read the same ringing within 0.3 uV at typical and took 964 instead of 2,209 CPU-seconds there. A side-by-side run of one output_voltage point with and without this release's circuit took 31.8 and 27.4 s, so the added devices cost about 16 %. The same circuit before this release (commit 885bcba) took 2,190 CPU-seconds for load_step and 1,766 for output_voltage at typical alone in `signoff sim` runs that shared the machine with other work. The previous release's whole run was not repeated on this machine, so how much of the rise from its 1,704 s comes from the machine was not measured. The whole CI run (`.ci/run` on a clean clone of commit 9dfd5b4 with an empty HOME) took 3,517 s, 58 min 37 s, of which 3,278 s were the regulator's spec check, so it is about twice the 30 minutes that the project allows itself on 8 cores. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
