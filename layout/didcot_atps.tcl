@@ -24,6 +24,14 @@ proc atps_gate {dev k x} {
         [expr {$hi + 0.02}]
 }
 
+# metal1 from y to a turn, then metal2 from the turn to a metal3 track
+proc atps_riser {x y turn track {width 0.2}} {
+    vwire metal1 $x $y $turn
+    via via1 $x $turn
+    vwire metal2 $x $turn $track $width
+    via via2 $x $track
+}
+
 # drawn in a proc so that its names stay out of the global namespace
 proc atps_draw {} {
     global pins size
@@ -297,21 +305,12 @@ proc atps_draw {} {
     atps_drop $nanddone 1 $track_stack
     set head [headline $diodeswitch]
     atps_gate $diodeswitch 0 110.6
-    vwire metal1 110.6 $head 2.8
-    via via1 110.6 2.8
-    vwire metal2 110.6 2.8 $track_on 0.2
-    via via2 110.6 $track_on
+    atps_riser 110.6 $head 2.8 $track_on
     rect metal1 [expr {[finger $diodeswitch 1] - 0.08}] [expr {$head - 0.1}] \
         [expr {[finger $fallswitch 0] + 0.08}] [expr {$head + 0.1}]
-    vwire metal1 112.66 $head 2.8
-    via via1 112.66 2.8
-    vwire metal2 112.66 2.8 $track_range 0.2
-    via via2 112.66 $track_range
+    atps_riser 112.66 $head 2.8 $track_range
     atps_gate $nanddone 0 115.7
-    vwire metal1 115.7 $head 2.8
-    via via1 115.7 2.8
-    vwire metal2 115.7 2.8 13.7 0.2
-    via via2 115.7 13.7
+    atps_riser 115.7 $head 2.8 13.7
 
     # pmos row in its own well, tops aligned
     set row_top 31.0
@@ -353,23 +352,14 @@ proc atps_draw {} {
     atps_drop $nandpdone 1 $track_off
     gatestrap $rampup [lindex [dict get $rampup gate] 0] [lindex [dict get $detectup gate] 1]
     set riser 92.04
-    vwire metal1 $riser [headline $rampup] 31.8
-    via via1 $riser 31.8
-    vwire metal2 $riser 31.8 $track_bias 0.36
-    via via2 $riser $track_bias
+    atps_riser $riser [headline $rampup] 31.8 $track_bias 0.36
     foreach dev [list $upswitch $hold] k {0 1} {
         set x [finger $dev $k]
         atps_gate $dev $k $x
-        vwire metal1 $x [headline $dev] 31.8
-        via via1 $x 31.8
-        vwire metal2 $x 31.8 $track_range 0.2
-        via via2 $x $track_range
+        atps_riser $x [headline $dev] 31.8 $track_range
     }
     atps_gate $hold 0 100.8
-    vwire metal1 100.8 [headline $hold] 31.8
-    via via1 100.8 31.8
-    vwire metal2 100.8 $track_on 31.8 0.2
-    via via2 100.8 $track_on
+    atps_riser 100.8 [headline $hold] 31.8 $track_on
     # DONE_B jogs over the stop diode's drain column
     atps_gate $nandpdone 0 104.6
     via via1 104.6 [headline $nandpdone]
