@@ -72,6 +72,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 | a figure only where the swept load reached its last value; the handover as a bound where it lies outside the sweep | load_regulation, handover |
 | the same kick and window at the end of the run, and before RANGE rises in range_change; the run ends in the state it starts from, so its first level is checked on the coarse steps | range_change, enable_cycle, supply_dip, overload |
 | at the onset, the load set to 0.9, 1.0, 1.2 or 1.5 times the handover that the deck's own DC sweep finds, and no figure where the sweep does not cross 10 % | loop_gain (phase_margin_onset) |
+| 20 us from the operating point with 10 ns steps and a 20 uA, 1 us kick at 6 us, then the 1 uA kick and 50 ps steps to the end; peak to peak and largest distance from 0.9 V over the last 5 us | light_load |
 
 ## Results
 
