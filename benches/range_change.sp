@@ -33,7 +33,9 @@ nfine fine fine_step
 set num_threads=1
 save v(VOUT) i(vvin)
 
-tran 10n 22u 0 50n
+* 25 ns steps at most: with 50 ns the ATPS's switch-off at the end of the falling ramp did not
+* converge at fast, 85 C, 1 mA, 100 pF
+tran 10n 22u 0 25n
 let run_end = time[length(time) - 1]
 
 * levels before each edge and at the end

@@ -20,9 +20,11 @@ cload VOUT 0 {cload}
 vpulse pulse 0 pwl(0 0 200n 0 210n 20u 1.21u 20u 1.22u 0)
 bpulse VOUT 0 i=v(pulse)*tanh(v(VOUT)/0.1)
 
-* 50 ps steps from just before the falling edge to the end, so the edge that leads into the
-* judged window is the kick that is resolved
-vfine fine 0 pwl(0 0 1.19u 0 1.2u 1)
+* 50 ps steps from just before the falling edge to the end of the judged window, so the edge
+* that leads into it is the kick that is resolved. The bound is released after that window and
+* the run goes on 10 ns: 50 ps steps that run into the final time can leave a last step of
+* 1e-20 s, which ngspice rejects as a timestep too small.
+vfine fine 0 pwl(0 0 1.19u 0 1.2u 1 1.72u 1 1.721u 0)
 nfine fine fine_step
 .include benches/instruments/step_bound.spice
 
@@ -32,7 +34,7 @@ nfine fine fine_step
 set num_threads=1
 save v(VOUT) i(vvin)
 
-tran 1n 1.72u 0 20n
+tran 1n 1.73u 0 20n
 let run_end = time[length(time) - 1]
 
 * base level just before the pulse
@@ -47,7 +49,7 @@ meas tran late_max max v(VOUT) from=1.52u to=1.72u
 meas tran late_min min v(VOUT) from=1.52u to=1.72u
 
 let supply_ua = -1e6 * supply_current
-if run_end gt 1.719u and abs(base_level - 0.9) lt 36m and supply_ua gt 10
+if run_end gt 1.729u and abs(base_level - 0.9) lt 36m and supply_ua gt 10
   let ringing_mv = 1e3 * (late_max - late_min)
   let response_mv = 1e3 * max(pulse_max - base_level, base_level - pulse_min)
   print ringing_mv response_mv

@@ -210,9 +210,10 @@ proc pushpull_draw {} {
     # plate switch, pull-down mirror, inverters
     set plate [mos xmplate sg13_lv_nmos 2.0 0.13 1 51.905 [expr {$y0 + 9.915}]]
     set ydown [expr {$y0 + 9.165}]
-    set downl [mos xmdown_a sg13_lv_nmos 0.5 0.2 2 55.45 $ydown]
-    set ddiode [mos xmdowndiode sg13_lv_nmos 0.5 0.2 1 [pushpull_after $downl 1] $ydown]
-    set downr [mos xmdown_b sg13_lv_nmos 0.5 0.2 2 [pushpull_after $ddiode 2] $ydown]
+    set ydownunit [expr {$y0 + 9.415}]
+    set downl [mos xmdown_a sg13_lv_nmos 1.0 0.3 2 55.45 $ydownunit]
+    set ddiode [mos xmdowndiode sg13_lv_nmos 1.0 0.3 1 [pushpull_after $downl 1] $ydownunit]
+    set downr [mos xmdown_b sg13_lv_nmos 1.0 0.3 2 [pushpull_after $ddiode 2] $ydownunit]
     set disablen [mos xmdisablen sg13_lv_nmos 0.5 0.13 1 70.685 $ydown]
     set econn [mos xmeconn sg13_lv_nmos 0.5 0.13 1 71.995 $ydown]
     pushpull_clear $plate $downl $ddiode $downr $disablen
@@ -241,7 +242,7 @@ proc pushpull_draw {} {
     stack 1 4 $xrange $yg
 
     # n-well with both pmos rows
-    rect nwell 51.4 [expr {$y0 + 11.8}] 73.3 [expr {$y0 + 19.55}]
+    rect nwell 50.7 [expr {$y0 + 11.8}] 73.3 [expr {$y0 + 19.55}]
     ntap 51.7 [expr {$p1tie - 0.22}] 69.6 [expr {$p1tie + 0.22}]
     stack 1 4 $xvin $p2tie
     stack 1 4 $xvin $p1tie
@@ -249,9 +250,10 @@ proc pushpull_draw {} {
     # Pull-up mirror, off switch, inverters. The mirror is placed leftwards from xmup_b, as the
     # devices on its right are held by the EN, DISABLE and RANGE risers.
     set yup [expr {$y0 + 13.515}]
-    set upr [mos xmup_b sg13_lv_pmos 1.0 0.2 2 63.97 $yup]
-    set udiode [mos xmupdiode sg13_lv_pmos 1.0 0.2 1 [pushpull_before $upr 1] $yup]
-    set upl [mos xmup_a sg13_lv_pmos 1.0 0.2 2 [pushpull_before $udiode 2] $yup]
+    set yupunit [expr {$y0 + 14.015}]
+    set upr [mos xmup_b sg13_lv_pmos 2.0 0.2 2 63.97 $yupunit]
+    set udiode [mos xmupdiode sg13_lv_pmos 2.0 0.2 1 [pushpull_before $upr 1] $yupunit]
+    set upl [mos xmup_a sg13_lv_pmos 2.0 0.2 2 [pushpull_before $udiode 2] $yupunit]
     set off [mos xmoff sg13_lv_pmos 1.0 0.13 1 68.975 $yup]
     set disablep [mos xmdisablep sg13_lv_pmos 0.5 0.13 1 70.685 [expr {$y0 + 13.765}]]
     set econp [mos xmeconp sg13_lv_pmos 0.5 0.13 1 71.995 [expr {$y0 + 13.765}]]
@@ -272,25 +274,33 @@ proc pushpull_draw {} {
     gatestrap $econp "" [expr {$xrange + 0.18}]
     stack 1 4 $xrange $yg
 
-    # reference row: boost reference, four reference units, bias diode
-    set ref [mos xmref sg13_lv_pmos 2.0 2.0 6 59.21 [expr {$y0 + 18.015}]]
+    # Reference row: boost reference, four reference units, bias diode. The reference units are
+    # 1.9 um wide against the diode's 2 um, so the three sit side by side with their tops in line.
+    set ref [mos xmref sg13_lv_pmos 1.9 2.0 4 59.21 [expr {$y0 + 18.065}]]
+    set bref [mos xmbref sg13_lv_pmos 2.0 2.0 1 [pushpull_before $ref 1] [expr {$y0 + 18.015}]]
+    set bias [mos xmbias sg13_lv_pmos 2.0 2.0 1 [pushpull_after $ref 1] [expr {$y0 + 18.015}]]
     set enable [mos xmenable sg13_lv_pmos 0.5 0.5 1 68.79 [expr {$y0 + 18.765}]]
-    foreach k {1 3 5} {
+    pushpull_clear $bref $ref $bias $enable
+    foreach k {0 2 4} {
         pushpull_down $ref $k $p1tie
     }
-    foreach k {0 2 4 6} {
+    foreach k {1 3} {
         pushpull_up $ref $k $p1t1
     }
-    pushpull_diode $ref 6
-    gatestrap $ref "" [expr {[column $ref 6] + 0.15}]
-    pushpull_track $p1t1 $xboost [column $ref 0]
+    pushpull_up $bref 0 $p1t1
+    pushpull_down $bref 1 $p1tie
+    pushpull_down $bias 0 $p1tie
+    pushpull_up $bias 1 $p1t1
+    pushpull_diode $bias 1
+    gatestrap $bref "" [expr {[column $bias 1] + 0.15}]
+    pushpull_track $p1t1 $xboost [column $bref 0]
     via via3 $xboost $p1t1
-    pushpull_track $p1t1 [column $ref 2] [column $ref 4]
-    via via3 [column $ref 2] $p1t1
+    pushpull_track $p1t1 [column $ref 1] [column $ref 3]
+    via via3 [column $ref 1] $p1t1
     pushpull_up $enable 0 $p1t1
     pushpull_down $enable 1 $p1tie
-    pushpull_track $p1t1 [column $ref 6] [column $enable 0]
-    via via3 [column $ref 6] $p1t1
+    pushpull_track $p1t1 [column $bias 1] [column $enable 0]
+    via via3 [column $bias 1] $p1t1
     gatestrap $enable "" [expr {$xen + 0.18}]
     stack 1 4 $xen [headline $enable]
 
@@ -303,7 +313,7 @@ proc pushpull_draw {} {
 
     # ports
     foreach {net x ybottom} [list IN $xin $n2gate VIN $xvin $p2tie \
-                                 IBIAS [column $ref 6] $p1t1 EN $xen $n2gate \
+                                 IBIAS [column $bias 1] $p1t1 EN $xen $n2gate \
                                  RANGE $xrange $n1gate OUT $xout $n3t1 VSS $xvss $n3tie] {
         pushpull_riser $x $ybottom $top
         pin $net metal4 $x $top

@@ -23,12 +23,12 @@ C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 220 -170 0 1 {name=l8 lab=IBIAS}
 T {only pulls a gate} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MREF1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MREF1 l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=IBIAS}
 C {lab_pin.sym} 420 -230 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 420 -200 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 420 -170 0 1 {name=l12 lab=DOWN}
-T {4 uA, twice one input at balance; four units of the diode} 440 -150 0 0 0.2 0.2 {}
+T {3.8 uA in four units of 0.95 the diode; trims the ATPS trip for the wider mirrors} 440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSWITCH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=EN}
 C {lab_pin.sym} 20 170 0 1 {name=l14 lab=SOURCE}
@@ -47,60 +47,60 @@ C {lab_pin.sym} 420 170 0 1 {name=l22 lab=DOWN}
 C {lab_pin.sym} 420 200 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=l24 lab=SOURCE}
 T {replica, subtracted from the reference} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MUPDIODE l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MUPDIODE l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l25 lab=UP}
 C {lab_pin.sym} 20 -530 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 20 -500 0 1 {name=l27 lab=VIN}
 C {lab_pin.sym} 20 -470 0 1 {name=l28 lab=UP}
 T {matches the pull-up length} 40 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MUP1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MUP1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -500 0 0 {name=l29 lab=UP}
 C {lab_pin.sym} 220 -530 0 1 {name=l30 lab=VIN}
 C {lab_pin.sym} 220 -500 0 1 {name=l31 lab=VIN}
 C {lab_pin.sym} 220 -470 0 1 {name=l32 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MUP2 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MUP2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l33 lab=UP}
 C {lab_pin.sym} 420 -530 0 1 {name=l34 lab=VIN}
 C {lab_pin.sym} 420 -500 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 420 -470 0 1 {name=l36 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MUP3 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MUP3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l37 lab=UP}
 C {lab_pin.sym} 620 -530 0 1 {name=l38 lab=VIN}
 C {lab_pin.sym} 620 -500 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 620 -470 0 1 {name=l40 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MUP4 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MUP4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -500 0 0 {name=l41 lab=UP}
 C {lab_pin.sym} 820 -530 0 1 {name=l42 lab=VIN}
 C {lab_pin.sym} 820 -500 0 1 {name=l43 lab=VIN}
 C {lab_pin.sym} 820 -470 0 1 {name=l44 lab=OUT}
-T {pull-up, k = 4; 0.2 um sets the no-load gain near 18 dB} 200 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MDOWNDIODE l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-up, k = 4; 2 um for matching, 0.2 um sets the no-load gain} 200 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MDOWNDIODE l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l45 lab=DOWN}
 C {lab_pin.sym} 20 470 0 1 {name=l46 lab=DOWN}
 C {lab_pin.sym} 20 500 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 530 0 1 {name=l48 lab=VSS}
 T {matches the pull-down length} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MDOWN1 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MDOWN1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 500 0 0 {name=l49 lab=DOWN}
 C {lab_pin.sym} 220 470 0 1 {name=l50 lab=OUT}
 C {lab_pin.sym} 220 500 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 530 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MDOWN2 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MDOWN2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 500 0 0 {name=l53 lab=DOWN}
 C {lab_pin.sym} 420 470 0 1 {name=l54 lab=OUT}
 C {lab_pin.sym} 420 500 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 530 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MDOWN3 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MDOWN3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l57 lab=DOWN}
 C {lab_pin.sym} 620 470 0 1 {name=l58 lab=OUT}
 C {lab_pin.sym} 620 500 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 620 530 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MDOWN4 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MDOWN4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l61 lab=DOWN}
 C {lab_pin.sym} 820 470 0 1 {name=l62 lab=OUT}
 C {lab_pin.sym} 820 500 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 820 530 0 1 {name=l64 lab=VSS}
-T {pull-down, k = 4} 200 560 0 0 0.2 0.2 {}
+T {pull-down, k = 4; 1 um by 0.3 um: its mismatch sets the ATPS trip at no load} 200 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l65 lab=EN}
 C {lab_pin.sym} 1020 -230 0 1 {name=l66 lab=VIN}
@@ -285,17 +285,17 @@ C {lab_pin.sym} 1620 970 0 1 {name=l202 lab=SOURCE}
 C {lab_pin.sym} 1620 1000 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1620 1030 0 1 {name=l204 lab=VSS}
 T {grounds the input sources while EN is low; floating, they let the UP diode charge BOOST and turn the slave on} 1600 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MREF2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MREF2 l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 -200 0 0 {name=l404 lab=IBIAS}
 C {lab_pin.sym} 2220 -230 0 1 {name=l405 lab=VIN}
 C {lab_pin.sym} 2220 -200 0 1 {name=l406 lab=VIN}
 C {lab_pin.sym} 2220 -170 0 1 {name=l407 lab=DOWN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MREF3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MREF3 l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -200 0 0 {name=l408 lab=IBIAS}
 C {lab_pin.sym} 2420 -230 0 1 {name=l409 lab=VIN}
 C {lab_pin.sym} 2420 -200 0 1 {name=l410 lab=VIN}
 C {lab_pin.sym} 2420 -170 0 1 {name=l411 lab=DOWN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MREF4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=MREF4 l=2u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -200 0 0 {name=l412 lab=IBIAS}
 C {lab_pin.sym} 2620 -230 0 1 {name=l413 lab=VIN}
 C {lab_pin.sym} 2620 -200 0 1 {name=l414 lab=VIN}

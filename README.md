@@ -26,7 +26,7 @@ Cint (six cap_cmim units) sets a floor under the rail capacitance, and the diode
 
 The drawn core measures 32,665 um2 (signoff's area of didcot_core, 25,494 um2 before the RANGE ramp and the enable clamp) against the about 0.03 mm2 of the architecture's Budgets, so it is about 9 % over that figure. The three blocks sit in a row at the bottom: the push-pull stage, mirrored so that GATE_SLAVE leaves at the core's left edge, with its 3 pF boost capacitor beside its transistors, then the error amplifier, mirrored so that its NMOS row faces those capacitors, then the ATPS with its twelve gate capacitors and, to their right, the ramp capacitor, the ramp sink and its detector and switches. The error amplifier's block is 48 um tall, as the push-pull stage, and holds the clamp and the READY latch in an NMOS row over its tail mirror and a PMOS row in its own well. READY runs on an inner track of the channel and has no pin. Above them a channel of metal3 tracks, one for each port, carries every connection between blocks, and each track runs only from its pin to its farthest drop. GATE_SLAVE has the lowest track with VSS between it and DRIVE, since 44 fF of wiring on GATE_SLAVE, 10 fF of it to DRIVE across the push-pull stage, cost 8 degrees of phase margin in the first placement. Cm (eight cap_cmim units of 24.3 um) lies above the channel, bottom plates on VOUT and top plates on EA_OUT. The area where the capacitor from VOUT to GATE_MASTER stood is left empty, so the outline did not change.
 
-The error amplifier's input pair is a cross-quad of 11-finger halves with a dummy finger at both ends of each row. The mirrors that set the stage ratios are drawn from identical units with the diode in the middle or interdigitated: the push-pull stage's pull-up and pull-down mirrors (two units, diode, two units), its boost pull-down (twelve units, diode, twelve units) and its reference row (the boost reference, four reference units and the diode, all 2u/2u), and the ATPS's pull-down mirror (four units, diode, four units) and its PMOS mirror from IBIAS. Every NMOS row has its own substrate tie, and the n-wells are tied to VIN. The picture is made by `make layout-png` (KLayout's Python module) and is generated.
+The error amplifier's input pair is a cross-quad of 11-finger halves with a dummy finger at both ends of each row. The mirrors that set the stage ratios are drawn from identical units with the diode in the middle or interdigitated: the push-pull stage's pull-up and pull-down mirrors (two units, diode, two units), its boost pull-down (twelve units, diode, twelve units) and its reference row (the 2u/2u boost reference, four 1.9u/2u reference units and the 2u/2u diode, each a device of its own with their gates strapped in metal1), and the ATPS's pull-down mirror (four units, diode, four units) and its PMOS mirror from IBIAS. Every NMOS row has its own substrate tie, and the n-wells are tied to VIN. The picture is made by `make layout-png` (KLayout's Python module) and is generated.
 
 The macro's estimated wire loads on GATE_SLAVE, GATE_MASTER, FB and VOUT stand for the routes from the core to the pass cell and stay; none stood for wiring inside the core, which now comes from the extraction.
 
