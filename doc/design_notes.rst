@@ -1308,6 +1308,69 @@ Operating points that need the transient fallback
    fallback. The READY latch and the RAMP hold are the two new parts with
    more than one state at RANGE=0, and no run isolated which one it is.
 
+Light-load release
+------------------
+
+This release draws the push-pull stage's output mirrors and its reference
+for matching. The what-if figures below come from ngspice runs outside CI on
+copies of the extracted netlists (core from its layout, bias and pass cell
+from their schematics) at typical, -20 C, RANGE=1, with the fixed-seed
+mismatch models; the others from the release run named at the end.
+
+The master carrying the no-load current
+   At typical, -20 C, mismatch sample 152 of the fixed-seed sequence held
+   GATE_MASTER 0.324 V below VIN with no load, so the master carried the
+   no-load current, and VOUT held a limit cycle of 114.3 mV peak to peak
+   (63.1 mV from 0.9 V) with a period of about 3.8 us (light_load,
+   ``signoff sim`` on commit 15a198e). Samples 1 to 30 met both light_load
+   rows (at most 5.85 mV from 0.9 V and 0.458 mV of ripple). At the ATPS's
+   trip the slave carries 80 times the difference between the push-pull
+   stage's pull-down current, about 9.3 uA, and its pull-up current, about
+   2.7 uA less, so each 1 % of error in the pull-down mirror's ratio moves
+   the handover by about 7.4 uA. Sampling the mismatch of one device
+   group at a time gave the pull-down mirror 0.139 mA of the handover's
+   0.143 mA sigma (300 samples, mean 0.262 mA, 16 below 0.05 mA), the
+   pull-up mirror 0.036 mA and every other group 0.018 mA or less.
+
+   The pull-down units are now 1u/0.3u (0.5u/0.2u before) and the pull-up
+   units 2u/0.2u (1u/0.2u). The wider mirrors move the stage's systematic
+   offset, so the four reference units are drawn 1.9u/2u against the
+   2u/2u diode (3.8 uA), which brings the nominal handover back. Over 100
+   what-if samples the sigma was 0.091 mA with a mean of 0.238 mA, and
+   over samples 1 to 152 the lowest handover was 0.009 mA (sample 66). A
+   light_load transient on the lowest samples settled.
+
+   Three other repairs were tried in what-if runs and left out. Longer
+   pull-down units (1u/0.4u to 2u/0.8u, sigma 0.06 to 0.09 mA) raised the
+   stage's gain at no load, and the fast, no-load, CL 0 margin fell to
+   45.7 and 40.0 degrees. Shorter pull-up units against that gain (0.13 um)
+   restored 58.5 degrees there but lost 1 to 3 degrees at slow, 0.25 and
+   0.5 mA, 100 pF, and at 0.15 to 0.17 um the inner probe's gain stayed
+   below 1 at slow, -20 C, RANGE=0, 2 mA, so that point had no figure. A
+   larger I0 lets the master leak at fast, 85 C above about 7.35 uA with the
+   20 uA keep current, and would need the ramp sink's 7.5 uA scaled with it.
+   The handover cannot simply move up: at slow, -20 C the load-step
+   undershoot reads 144, 174, 273 and 359 mV for a handover there of 0.130,
+   0.139, 0.147 and 0.154 mA (what-if, nominal).
+
+   In the release run (commit 93fc982) the four light_load rows were met.
+   Over the 30 samples at -20 and 27 C VOUT ended within 5.77 mV of 0.9 V
+   with at most 0.469 mV of ripple, and over samples 1 to 152 at -20 C, no
+   load, CL 0 within 5.63 mV with at most 0.445 mV. Mismatch is drawn in
+   netlist order, and the redrawn push-pull stage changed the order, so
+   these samples are other chips than those of the event release. The
+   spread is cut, not removed: with a sigma of 0.091 mA about 0.238 mA, a
+   sample 2.6 sigma low reaches no load, and handover_mismatch stays open
+   at 0.05 mA or less (sample 3, typical, -20 C) to 0.701 mA, 16 of 60
+   outside. load_step_undershoot_mismatch read 252.9 mV at sample 17, 4 of
+   30 above 200 mV, against 230.1 mV and 2 of 30 in the event release. On
+   the event release's draws, a copy of its netlist with only the sizes
+   changed read 217.9 mV with 2 of 30 above (what-if), so the rise comes
+   with the new draws. The nominal handover at slow, -20 C moved from
+   0.115 to 0.116 mA and at typical, -20 C from 0.230 to 0.240 mA, and the
+   least phase margin of any row is now 46.4 degrees at fast, -20 C,
+   RANGE=0, no load, CL 0, where it read 48.0 degrees before.
+
 First enable clamp, floor and tail boost, not in this release
 -------------------------------------------------------------
 
@@ -1717,6 +1780,24 @@ Unity-gain frequency of the inner probe
    now gives the frequency of the crossing that sets the margin (3.50 MHz
    there, rerun on the same data), and a test of a probe that rises through
    1 checks it. No row reads the unity-gain frequency.
+
+A last step of 1e-20 s
+   In a whole run of this release's circuit before the change, two of the
+   36 ringing_full points stopped with 'Timestep too small' at 1.72 us, the
+   final time, after the judged window was complete. At one of them, slow,
+   85 C, RANGE=1, 0.5 mA, CL 0, the last step was 2.5e-20 s: the 50 ps
+   bound ran into the final time. The bound now ends 1 ns after the judged
+   window and the run goes on to 1.73 us. On that point's deck the figure
+   is unchanged (0.0868 mV), and in the release run every ringing point ran
+   to the end.
+
+The ATPS's switch-off at 50 ns steps
+   range_change at fast, 85 C, 1 mA, 100 pF stopped with 'Timestep too
+   small' at 9.07 us, as the detector switched the ATPS off at the end of
+   the falling ramp. 100 Newton iterations a time point did not help. With
+   a maximum step of 25, 20 or 10 ns the point ran to the end (16.6, 16.6
+   and 16.5 mV from 0.9 V), and the deck now takes 25 ns. In the release
+   run every range_change point ran to the end.
 
 Review runs
 -----------

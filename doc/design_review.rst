@@ -510,3 +510,25 @@ says otherwise.
        and neither comparator form of R27 acted within the 45 ns that the
        0.4 V/us return of VIN leaves.
      - supply_dip_peak and overload rows, as R27
+
+Review of the light load
+------------------------
+
+This row was found after the event release. Its run is the light-load
+release's ``signoff run signoff/didcot_rail.toml -j 8`` on commit 93fc982.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R36
+     - Pull-down mirror mismatch moved the ATPS trip below no load; VOUT
+       limit-cycled (114 mV, typical, -20 C, sample 152).
+     - blocks light_load
+     - Push-pull mirrors drawn for matching.
+     - light_load rows met: at most 5.77 mV, ripple 0.469 mV.

@@ -67,7 +67,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 |---|---|
 | 1 uA kick, 200 ns judged at 50 ps, ripple at most 2 mV | function, load_step, startup, shutdown, quiescent, supply_ramp, output_voltage |
 | the same kick at their own point before .noise or .ac, no figure if it rings | noise, psr |
-| 20 uA, 1 us load pulse, 50 ps steps from 10 ns before its falling edge to the end, peak to peak 300 to 500 ns after it | ringing |
+| 20 uA, 1 us load pulse, 50 ps steps from 10 ns before its falling edge to 1 ns after the judged window, peak to peak 300 to 500 ns after it | ringing |
 | unwrapped phase on both probes, net -180 degree crossings at a gain of 1 or more, no margin where the gain is still 1 or more at 1 GHz; the least-damped closed-loop pair from a vector fit of the transfer from SENSE to VOUT | loop_gain |
 | a figure only where the swept load reached its last value; the handover as a bound where it lies outside the sweep | load_regulation, handover |
 | the same kick and window at the end of the run, and before RANGE rises in range_change; the run ends in the state it starts from, so its first level is checked on the coarse steps | range_change, enable_cycle, supply_dip, overload |
@@ -76,67 +76,71 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 (the event release: the RANGE ramp in the ATPS and the enable clamp with READY in the error amplifier, both drawn), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 37 of 45 items in 3,444 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows and supply_dip_peak, which signoff/pending lists, and the pending row of enable_cycle_peak_full, which this run met and which was then removed. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because one of its 48 points (typical, -20 C, 1.0 times the handover, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 44.3 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
+The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 (the light-load release: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 41 of 49 items in 3,414 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows and supply_dip_peak, which signoff/pending lists, and the pending row of the two light_load rows up to sample 152, which this run met and which was then removed. The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 45.41 | 50.42 | 75.54 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 48.04 | 50.19 | 79.17 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.74 | 129.5 | 144.0 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.90 | 28.85 | 38.69 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.12 | 122.5 | 132.2 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `output_noise_stretch` | Output noise 10 kHz to 1 MHz at 1 mA, stretch | at most 120 | 60.12 | 122.5 | 132.2 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | missed (stretch) |
-| `psr` | PSR at 100 kHz, 10 mA | at most -20 | -43.24 | -37.88 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `psr_stretch` | PSR at 100 kHz, 10 mA, stretch | at most -28 | -43.24 | -37.88 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met (stretch) |
-| `load_regulation` | Load regulation over 0 to 20 mA, RANGE=1 | at most 0.3 | 0.08380 | 0.1339 | 0.1465 | mV/mA | slow, RANGE=1, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_full` | Phase margin, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at least 45 | 46.66 | 49.40 | 75.53 | deg | slow, RANGE=1, 0.5 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_economy` | Phase margin, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at least 45 | 46.38 | 49.00 | 75.79 | deg | fast, RANGE=0, 0 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot` | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 77.52 | 131.4 | 144.0 | mV | slow, RANGE=1, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot` | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 15.75 | 29.01 | 38.75 | mV | slow, RANGE=1, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise` | Output noise 10 kHz to 1 MHz at 1 mA, reference excluded | at most 200 | 60.03 | 118.1 | 128.6 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `output_noise_stretch` | Output noise 10 kHz to 1 MHz at 1 mA, stretch | at most 120 | 60.03 | 118.1 | 128.6 | uVrms | slow, RANGE=0, 1 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | missed (stretch) |
+| `psr` | PSR at 100 kHz, 10 mA | at most -20 | -43.23 | -37.87 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `psr_stretch` | PSR at 100 kHz, 10 mA, stretch | at most -28 | -43.23 | -37.87 | -32.63 | dB | slow, RANGE=1, 10 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met (stretch) |
+| `load_regulation` | Load regulation over 0 to 20 mA, RANGE=1 | at most 0.3 | 0.08416 | 0.1336 | 0.1464 | mV/mA | slow, RANGE=1, 85 C | extracted core, bias and pass cell from schematics | met |
 | `vout` | VOUT untrimmed, both ranges, 0 and 2 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8978 | 0.9015 | 0.9021 | V | slow, RANGE=0, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
 | `vout_full_load` | VOUT untrimmed, RANGE=1, 20 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.8984 | 0.8990 | 0.8995 | V | slow, RANGE=1, 20 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `vout_mismatch` | VOUT untrimmed, fixed-seed mismatch, no load | 0.864 to 0.936 | 0.8979 | 0.9056 | 0.9056 | V | typical, RANGE=0, 0 mA, sample 12 | extracted core, bias and pass cell from schematics | met |
-| `iq_economy` | No-load quiescent current, RANGE=0, CL 0 and 100 pF | at most 40 | 36.39 | 36.39 | 36.39 | uA | typical, RANGE=0, CL 0 | extracted core, bias and pass cell from schematics | met |
-| `iq_full` | No-load quiescent current, RANGE=1, CL 0 and 100 pF | at most 80 | 43.71 | 43.71 | 43.71 | uA | typical, RANGE=1, CL 0 | extracted core, bias and pass cell from schematics | met |
-| `function_typical` | Whole regulator through its operating sequence, typical, CL 0 and 100 pF | at most 36 | 1.248 | 1.258 | 1.258 | mV | typical, CL 100 pF | extracted core, bias and pass cell from schematics | met |
-| `function_corners` | Whole regulator through its operating sequence, every corner, CL 0 and 100 pF | at most 36 | 0.8329 | 1.401 | 2.225 | mV | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `startup_enable` | EN rising to VOUT within 4%, 1 mA, CL 0 and 100 pF | at most 50 | 1.007 | 1.842 | 2.542 | us | slow, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `vout_mismatch` | VOUT untrimmed, fixed-seed mismatch, no load | 0.864 to 0.936 | 0.8970 | 0.9055 | 0.9055 | V | typical, RANGE=0, 0 mA, sample 10 | extracted core, bias and pass cell from schematics | met |
+| `iq_economy` | No-load quiescent current, RANGE=0, CL 0 and 100 pF | at most 40 | 36.42 | 36.42 | 36.42 | uA | typical, RANGE=0, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `iq_full` | No-load quiescent current, RANGE=1, CL 0 and 100 pF | at most 80 | 43.74 | 43.74 | 43.74 | uA | typical, RANGE=1, CL 0 | extracted core, bias and pass cell from schematics | met |
+| `function_typical` | Whole regulator through its operating sequence, typical, CL 0 and 100 pF | at most 36 | 1.240 | 1.251 | 1.251 | mV | typical, CL 100 pF | extracted core, bias and pass cell from schematics | met |
+| `function_corners` | Whole regulator through its operating sequence, every corner, CL 0 and 100 pF | at most 36 | 0.8449 | 1.396 | 2.231 | mV | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_enable` | EN rising to VOUT within 4%, 1 mA, CL 0 and 100 pF | at most 50 | 1.005 | 1.844 | 2.542 | us | slow, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
 | `startup_supply_ramp` | VOUT after a 1 ms VIN ramp with EN tied to VIN, 1 mA, CL 0 and 100 pF | 0.864 to 0.936 | 0.9004 | 0.9007 | 0.9010 | V | fast, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `model_undershoot_error` | Model against transistors, load-step undershoot | at most 25 | 1.499 | 1.499 | 16.36 | % | fast | model against extracted core | met |
-| `startup_peak` (project) | Peak VOUT after EN rises, 0 and 1 mA, both ranges, CL 100 pF | at most 0.936 | 0.9107 | 0.9211 | 0.9267 | V | fast, RANGE=0, 1 mA, -20 C | extracted core, bias and pass cell from schematics | met |
-| `startup_floor` (project) | Lowest VOUT through start-up from EN, no load, both ranges, CL 0 | at least -0.05 | -0.001595 | 0.0001733 | 0.1493 | V | slow, RANGE=1, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `handover` (project) | Load at which the master carries 10 %, RANGE=1 | 0.25 to 1 | 0.1149 | 0.2304 | 0.6912 | mA | slow, RANGE=1, -20 C | extracted core, bias and pass cell from schematics | missed |
-| `shutdown_peak` (project) | Peak VOUT after EN falls, no load, CL 0 and 100 pF | at most 0.936 | 0.9007 | 0.9018 | 0.9022 | V | fast, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `phase_margin_handover` (project) | Phase margin through the handover, RANGE=1, 0.25 to 10 mA, CL 0, 30 and 100 pF | at least 45 | 45.52 | 52.81 | 87.21 | deg | slow, RANGE=1, 0.25 mA, CL 100 pF | extracted core, bias and pass cell from schematics | met |
-| `function_ripple` (project) | Peak-to-peak VOUT at each settled level of the operating sequence, CL 0 and 100 pF | at most 2 | 0.07320 | 0.1502 | 0.1502 | mV | typical, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `ringing_full` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at most 2 | 0.005400 | 1.292 | 1.813 | mV | fast, RANGE=1, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04460 | 1.352 | 1.814 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
-| `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 59.60 | 230.1 | 230.1 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 5 | extracted core, bias and pass cell from schematics | missed |
-| `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 19.39 | 28.92 | 28.92 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 25 | extracted core, bias and pass cell from schematics | met |
-| `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05681 | 0.05681 | 0.8893 | mA | typical, RANGE=1, -20 C, sample 11 | extracted core, bias and pass cell from schematics | missed |
+| `model_undershoot_error` | Model against transistors, load-step undershoot | at most 25 | 0.2448 | 0.2448 | 15.14 | % | fast | model against extracted core | met |
+| `startup_peak` (project) | Peak VOUT after EN rises, 0 and 1 mA, both ranges, CL 100 pF | at most 0.936 | 0.9106 | 0.9211 | 0.9259 | V | fast, RANGE=0, 1 mA, -20 C | extracted core, bias and pass cell from schematics | met |
+| `startup_floor` (project) | Lowest VOUT through start-up from EN, no load, both ranges, CL 0 | at least -0.05 | -0.001581 | 0.0001733 | 0.1493 | V | slow, RANGE=1, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `handover` (project) | Load at which the master carries 10 %, RANGE=1 | 0.25 to 1 | 0.1161 | 0.2398 | 0.6911 | mA | slow, RANGE=1, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `shutdown_peak` (project) | Peak VOUT after EN falls, no load, CL 0 and 100 pF | at most 0.936 | 0.9007 | 0.9018 | 0.9023 | V | fast, 0 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `phase_margin_handover` (project) | Phase margin through the handover, RANGE=1, 0.25 to 10 mA, CL 0, 30 and 100 pF | at least 45 | 46.87 | 54.29 | 87.77 | deg | slow, RANGE=1, 0.25 mA, CL 100 pF | extracted core, bias and pass cell from schematics | met |
+| `function_ripple` (project) | Peak-to-peak VOUT at each settled level of the operating sequence, CL 0 and 100 pF | at most 2 | 0.07180 | 0.1486 | 0.1486 | mV | typical, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_full` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=1, 0, 0.5 and 20 mA, CL 0 and 100 pF | at most 2 | 0.005400 | 1.282 | 1.926 | mV | fast, RANGE=1, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04210 | 1.340 | 1.847 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 63.01 | 252.9 | 252.9 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 17 | extracted core, bias and pass cell from schematics | missed |
+| `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 18.41 | 28.05 | 28.05 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 25 | extracted core, bias and pass cell from schematics | met |
+| `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05000 | 0.05000 | 0.7014 | mA | typical, RANGE=1, -20 C, sample 3 | extracted core, bias and pass cell from schematics | missed |
 | `phase_margin_onset` (project) | Phase margin at 0.9, 1.0, 1.2 and 1.5 times the handover that the deck's own sweep finds, RANGE=1, CL 0 and 100 pF | at least 45 |  |  |  | deg |  | extracted core, bias and pass cell from schematics | not run |
-| `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.750 | 28.27 | 53.65 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
-| `range_change_band_resistive` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 450 ohm load, CL 0 and 100 pF | at most 36 | 12.48 | 25.85 | 48.95 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | missed |
-| `range_change_settling` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 9 | 0.7114 | 1.736 | 7.981 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `range_change_settling_resistive` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 450 ohm load, CL 0 and 100 pF | at most 9 | 0.8498 | 1.669 | 5.392 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_peak_full` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at most 0.936 | 0.9071 | 0.9178 | 0.9219 | V | fast, RANGE=1, 20 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_peak_economy` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=0, 1 mA, CL 0 and 100 pF | at most 0.936 | 0.9106 | 0.9164 | 0.9205 | V | fast, RANGE=0, 1 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_floor_full` (project) | Lowest VOUT through the EN pulses, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at least -0.05 | -0.0003372 | -0.00031 | 1.17e-05 | V | fast, RANGE=1, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
-| `enable_cycle_floor_economy` (project) | Lowest VOUT through the EN pulses, RANGE=0, 1 mA, CL 0 and 100 pF | at least -0.05 | -0.0003412 | -0.0003129 | -3.213e-05 | V | fast, RANGE=0, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.738 | 28.59 | 53.90 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
+| `range_change_band_resistive` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 450 ohm load, CL 0 and 100 pF | at most 36 | 12.69 | 25.96 | 49.25 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | missed |
+| `range_change_settling` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 9 | 0.7248 | 1.825 | 8.024 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `range_change_settling_resistive` (project) | Distance of VOUT from its settled level from 5 us after each RANGE edge, 450 ohm load, CL 0 and 100 pF | at most 9 | 0.8786 | 1.709 | 5.441 | mV | slow, 2 mA, CL 100 pF, -20 C, resistive=1 | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_peak_full` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at most 0.936 | 0.9071 | 0.9178 | 0.9220 | V | fast, RANGE=1, 20 mA, CL 0, 85 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_peak_economy` (project) | Peak VOUT after EN rises from 20 ns, 100 ns, 1 us and 20 us low, RANGE=0, 1 mA, CL 0 and 100 pF | at most 0.936 | 0.9107 | 0.9164 | 0.9200 | V | fast, RANGE=0, 1 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_full` (project) | Lowest VOUT through the EN pulses, RANGE=1, 1, 10 and 20 mA, CL 0 and 100 pF | at least -0.05 | -0.0003382 | -0.0003101 | 1.147e-05 | V | fast, RANGE=1, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
+| `enable_cycle_floor_economy` (project) | Lowest VOUT through the EN pulses, RANGE=0, 1 mA, CL 0 and 100 pF | at least -0.05 | -0.0003416 | -0.000313 | -3.222e-05 | V | fast, RANGE=0, 1 mA, CL 0, -20 C | extracted core, bias and pass cell from schematics | met |
 | `supply_dip_peak` (project) | Peak VOUT after VIN returns from 5 us at 1.0 or 0.8 V, RANGE=1, 1 and 10 mA, CL 0 and 100 pF | at most 0.936 | 0.9045 | 1.132 | 1.137 | V | fast, RANGE=1, 1 mA, CL 0, 85 C, dip_v=0.8 | extracted core, bias and pass cell from schematics | missed |
-| `overload_release_full` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 30 mA ends, RANGE=1, 1 mA base, CL 0 and 100 pF | at most 200 | 58.27 | 103.5 | 180.2 | mV | slow, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
-| `overload_release_economy` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 5 mA ends, RANGE=0, 1 mA base, CL 0 and 100 pF | at most 200 | 12.69 | 54.11 | 118.0 | mV | slow, RANGE=0, 1 mA, CL 100 pF, -20 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
-| `overload_recovery_full` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 30 mA overload ends, RANGE=1, CL 0 and 100 pF | at most 36 | 0.3736 | 0.7329 | 0.9881 | mV | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
-| `overload_recovery_economy` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 5 mA overload ends, RANGE=0, CL 0 and 100 pF | at most 36 | 0.3877 | 0.5873 | 0.8271 | mV | slow, RANGE=0, 1 mA, CL 0, 85 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
-| `model_unity_gain` (project) | Unity-gain frequency that the model takes from the loop gain at 0.1 mA, RANGE=1, 100 pF | 600000 to 1.6e+06 | 6.772e+05 | 9.201e+05 | 1.315e+06 | Hz | slow | model against extracted core | met |
-| `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.02 | 100.8 | 129.4 | mV | slow | model against extracted core | met |
+| `overload_release_full` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 30 mA ends, RANGE=1, 1 mA base, CL 0 and 100 pF | at most 200 | 57.78 | 103.3 | 180.5 | mV | slow, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_release_economy` (project) | Largest distance of VOUT from 0.9 V after a 5 us overload to 5 mA ends, RANGE=0, 1 mA base, CL 0 and 100 pF | at most 200 | 12.64 | 53.98 | 118.6 | mV | slow, RANGE=0, 1 mA, CL 100 pF, -20 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_full` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 30 mA overload ends, RANGE=1, CL 0 and 100 pF | at most 36 | 0.3738 | 0.7318 | 0.9877 | mV | fast, RANGE=1, 1 mA, CL 100 pF, 85 C, overload=0.03 | extracted core, bias and pass cell from schematics | met |
+| `overload_recovery_economy` (project) | Largest distance of VOUT from 0.9 V from 5 us after a 5 mA overload ends, RANGE=0, CL 0 and 100 pF | at most 36 | 0.3771 | 0.5809 | 0.8217 | mV | slow, RANGE=0, 1 mA, CL 0, 85 C, overload=0.005 | extracted core, bias and pass cell from schematics | met |
+| `model_unity_gain` (project) | Unity-gain frequency that the model takes from the loop gain at 0.1 mA, RANGE=1, 100 pF | 600000 to 1.6e+06 | 6.778e+05 | 9.21e+05 | 1.314e+06 | Hz | slow | model against extracted core | met |
+| `model_undershoot` (project) | The model's own undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF | at most 200 | 65.78 | 101.7 | 131.7 | mV | slow | model against extracted core | met |
+| `light_load_band` (project) | Largest distance of VOUT from 0.9 V over the last 5 us of 20 us after a 20 uA kick, RANGE=1, 0 and 0.25 mA, CL 0 and 100 pF, fixed-seed mismatch | at most 36 | 0.06700 | 5.771 | 5.771 | mV | typical, RANGE=1, 0 mA, CL 0, 27 C, sample 10 | extracted core, bias and pass cell from schematics | met |
+| `light_load_ripple` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, 0 and 0.25 mA, CL 0 and 100 pF, fixed-seed mismatch | at most 2 | 0.09100 | 0.4687 | 0.4687 | mV | typical, RANGE=1, 0 mA, CL 0, 27 C, sample 3 | extracted core, bias and pass cell from schematics | met |
+| `light_load_band_sample` (project) | Largest distance of VOUT from 0.9 V over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 36 | 0.2215 | 5.634 | 5.634 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 10 | extracted core, bias and pass cell from schematics | met |
+| `light_load_ripple_sample` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 2 | 0.3284 | 0.4445 | 0.4445 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 125 | extracted core, bias and pass cell from schematics | met |
 
 Every phase-margin figure is the worst of three readings of the same AC runs, and at the four worst points the damping of the least-damped closed-loop pair sets it:
 
 | Point | Damping ratio | Pair | Margin | Sense probe | Inner probe |
 |---|---|---|---|---|---|
-| slow, RANGE=1, 0.5 mA, 100 pF, 85 C | 0.425 | 4.60 MHz | 45.4 deg | 92.3 deg | 55.7 deg |
-| slow, RANGE=1, 0.25 mA, 100 pF | 0.426 | 4.45 MHz | 45.5 deg | 92.9 deg | 55.5 deg |
-| fast, RANGE=0, 0 mA, CL 0, -20 C | 0.455 | 15.0 MHz | 48.0 deg | 87.6 deg | 49.1 deg |
-| fast, RANGE=1, 0 mA, CL 0, -20 C | 0.459 | 15.0 MHz | 48.4 deg | 87.6 deg | 49.1 deg |
+| fast, RANGE=0, 0 mA, CL 0, -20 C | 0.436 | 14.5 MHz | 46.4 deg | 87.6 deg | 47.8 deg |
+| slow, RANGE=1, 0.5 mA, 100 pF, 85 C | 0.439 | 4.63 MHz | 46.7 deg | 92.3 deg | 56.0 deg |
+| fast, RANGE=1, 0 mA, CL 0, -20 C | 0.440 | 14.5 MHz | 46.7 deg | 87.5 deg | 47.8 deg |
+| slow, RANGE=1, 0.25 mA, 100 pF | 0.441 | 4.47 MHz | 46.9 deg | 92.9 deg | 55.8 deg |
 
-No point lies below a damping ratio of 0.42. Eleven miss the architecture's design targets (0.55 at typical, 0.48 elsewhere), which the design notes list. Four points show no complex pair that two fit orders agree on, and the pairs that one order found there have damping ratios of 0.95 to 0.98. The ringing rows read the residue of a 20 uA pulse 300 to 500 ns after it ends. At no load VOUT falls through the whole window from a 5 to 7 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), is judged on the extracted core by `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed and both layout faults caught. `make crossings` was not rerun on this release; its last run (ffd4797, schematic) is in the design notes.
+No point lies below a damping ratio of 0.42. Nine miss the architecture's design targets (0.55 at typical, 0.48 elsewhere), the least 0.436 (fast, RANGE=0, no load, CL 0, -20 C). Four points show no complex pair that two fit orders agree on, and the pairs that one order found there have damping ratios of 0.81 to 0.99. The ringing rows read the residue of a 20 uA pulse 300 to 500 ns after it ends. At no load VOUT falls through the whole window from a 5 to 7 mV overshoot, so the figure is the tail of the loop's own settling and not a ring inside the window. The core's own row, core_gain (at least 40 dB, from FB to GATE_SLAVE at 10 Hz with the pass cell and 100 pF as load), is judged on the extracted core by `signoff run signoff/didcot_core.toml`, whose last line was `SIGNOFF PASS didcot_core: 6 passed; not applicable: lef, rebuilt, goals`, with drc and lvs passed and both layout faults caught. `make crossings` was not rerun on this release; its last run (ffd4797, schematic) is in the design notes.
 
 The loop-gain bench reads the loop at three places and fits one closed-loop transfer. The sense probe breaks it at SENSE with a voltage and a current injection, as planned. The inner probe injects a voltage at DRIVE, between the error amplifier's output and the inputs of both second stages, with SENSE opened at AC by a large inductor, so that it sees the Miller loop through Cm, the push-pull stage and the slave, and the master path. Phase is unwrapped and -180 degree crossings are counted net, and a probe whose gain is still 1 or more at 1 GHz gives no margin. The voltage run of the sense probe also gives the transfer from SENSE to VOUT with the loop closed, whose poles are the loop's own. scripts/damping_fit.tcl fits it at orders 10, 12 and 14 (relaxed vector fitting, unstable poles left where they fall) and keeps the pairs up to 500 MHz that carry at least 1 % of the transfer and that a second order finds within 5 % in frequency and 0.03 in damping. The least damped of them gives the margin of the second-order loop with the same damping, atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), so 0.42 reads 45 degrees and a growing pair a negative margin. The figure is the worst of the two probes' margins and that margin, and a fit that does not decide leaves no figure. A general return ratio at DRIVE with SENSE closed, from two more injections, is printed beside them as drive_phase_margin_deg for information. It reads 43.5 to 44.5 degrees at the slow points at 0.25 and 0.5 mA with 100 pF, where the pair's damping is 0.43 to 0.48, so it ranks those points as the fit does but reads about 2 degrees lower. At the 22 points with no load (CL 0 and 100 pF) it reads near -400 degrees, because its phase rises through -180 degrees at high gain there and the crossing count assumes a stable open loop at that break.
 
@@ -158,23 +162,29 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The event release's `signoff run signoff/didcot_rail.toml -j 8` on commit 56073b1 took 3,444 s for its spec check and 171 s for its two planted faults, 60 min 16 s of wall time and 469 CPU-minutes of user time (`/usr/bin/time`), with no other simulation on the machine. Most of a run's time goes into the 50 ps windows: at typical, an output_voltage run spends 0.6 s in its operating point, 1.9 s in its whole transient without the window and about 29 s with it. The ringing deck now holds 50 ps steps from 10 ns before the pulse's falling edge instead of from the pulse, which read the same ringing within 0.3 uV at typical and took 964 instead of 2,209 CPU-seconds there. A side-by-side run of one output_voltage point with and without this release's circuit took 31.8 and 27.4 s, so the added devices cost about 16 %. The same circuit before this release (commit 885bcba) took 2,190 CPU-seconds for load_step and 1,766 for output_voltage at typical alone in `signoff sim` runs that shared the machine with other work. The previous release's whole run was not repeated on this machine, so how much of the rise from its 1,704 s comes from the machine was not measured. The whole CI run (`.ci/run` on a clean clone of commit 9dfd5b4 with an empty HOME) took 3,517 s, 58 min 37 s, of which 3,278 s were the regulator's spec check, so it is about twice the 30 minutes that the project allows itself on 8 cores. The damping release's `signoff run signoff/didcot_rail.toml -j 8` on commit 0080513 took 1,347 s for its spec check and 58 s for its two planted faults, 23 min 26 s of wall time from start to its last line, with no other simulation on the machine. Its loop_gain bench runs five AC sweeps a point instead of three, and the damping fit adds about 1 s of CPU a point. The model release's `signoff run signoff/didcot_rail.toml -j 5` took 31 min 7 s of wall time and 146 CPU-minutes of user time (`time`) on a machine shared with other work: 1,706 s for its spec check and 160 s for its two planted faults. Its model bench runs once at each corner and took 70 to 86 s of wall time a corner in `signoff sim` runs. The drawn core release's run with `-j 6` took 1,429 s for its spec check. The table below comes from the run on commit ffd4797, under `taskset -c 0,1` with `-j 2`, took 44 min 33 s of wall time and 88.5 CPU-minutes (user and system time, from `/usr/bin/time -v`) in 438 runs, with at most 110 MB resident. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, with two runs on two cores, so it stands for CPU time.
+The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The whole CI run is about twice the 30 minutes that the project allows itself on 8 cores.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
-| ringing | 60 | 38.7 | 48 |
-| output_voltage | 120 | 17.2 | 12 |
-| function | 14 | 8.2 | 43 |
-| startup | 48 | 6.6 | 10 |
-| loop_gain | 114 | 5.0 | 4 |
-| noise | 24 | 3.5 | 12 |
-| load_step | 6 | 2.2 | 23 |
-| supply_ramp | 12 | 2.0 | 10 |
-| psr | 12 | 1.6 | 9 |
-| shutdown | 12 | 1.5 | 8 |
-| quiescent | 4 | 0.6 | 10 |
-| load_regulation | 6 | 0.1 | 2 |
-| handover | 6 | 0.1 | 1 |
+| light_load | 362 | 169.0 | 43 |
+| ringing | 60 | 43.7 | 51 |
+| load_step | 36 | 35.2 | 72 |
+| output_voltage | 120 | 34.6 | 25 |
+| loop_gain | 162 | 30.8 | 19 |
+| range_change | 48 | 28.6 | 48 |
+| enable_cycle | 48 | 23.2 | 37 |
+| startup | 48 | 17.1 | 28 |
+| function | 14 | 15.9 | 76 |
+| supply_dip | 48 | 13.9 | 23 |
+| noise | 24 | 9.8 | 32 |
+| overload | 24 | 7.5 | 25 |
+| model | 3 | 6.6 | 141 |
+| shutdown | 12 | 5.2 | 28 |
+| supply_ramp | 12 | 4.2 | 24 |
+| psr | 12 | 4.1 | 23 |
+| handover | 66 | 2.3 | 5 |
+| quiescent | 4 | 1.3 | 24 |
+| load_regulation | 6 | 0.3 | 4 |
 
 The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps), the loop-margin script and the damping fit (two pairs of damping 0.22 and 0.6 in both orders, one pair of 0.5, a growing pair and a growing real pole, a doublet beside a real pair, a transfer no order fits, and garbled inputs). One test, an inner probe whose open loop is itself unstable, is a listed miss for the probes alone: the net crossing count misreads such a loop. With that loop's own closed-loop transfer in the fitted column, the whole figure is negative, and a second test holds that case.
 
