@@ -1319,10 +1319,11 @@ mismatch models; the others from the release run named at the end.
 
 The master carrying the no-load current
    At typical, -20 C, mismatch sample 152 of the fixed-seed sequence held
-   GATE_MASTER 0.324 V below VIN with no load, so the master carried the
-   no-load current, and VOUT held a limit cycle of 114.3 mV peak to peak
-   (63.1 mV from 0.9 V) with a period of about 3.8 us (light_load,
-   ``signoff sim`` on commit 15a198e). Samples 1 to 30 met both light_load
+   the master on with no load, so the master carried the no-load current,
+   and VOUT held a limit cycle of 114.3 mV peak to peak (63.1 mV from
+   0.9 V; light_load, ``signoff sim`` on commit 15a198e). The loop-gain
+   bench at that sample's no-load point read a growing pair at 3.83 MHz
+   (-43.7 degrees, what-if). Samples 1 to 30 met both light_load
    rows (at most 5.85 mV from 0.9 V and 0.458 mV of ripple). At the ATPS's
    trip the slave carries 80 times the difference between the push-pull
    stage's pull-down current, about 9.3 uA, and its pull-up current, about
