@@ -162,7 +162,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The whole CI run is about twice the 30 minutes that the project allows itself on 8 cores.
+The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The whole CI run (`.ci/run` on a clean clone of commit b51fbe6 with an empty HOME) took 3,365 s, 56 min 5 s, of which 3,227 s were the regulator's spec check, so it is about twice the 30 minutes that the project allows itself on 8 cores.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
