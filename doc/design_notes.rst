@@ -1318,9 +1318,8 @@ from their schematics) at typical, -20 C, RANGE=1, with the fixed-seed
 mismatch models; the others from the release run named at the end.
 
 The master carrying the no-load current
-   At typical, -20 C, mismatch sample 152 of the fixed-seed sequence held
-   the master on with no load, so the master carried the no-load current,
-   and VOUT held a limit cycle of 114.3 mV peak to peak (63.1 mV from
+   At typical, -20 C, mismatch sample 152 of the fixed-seed sequence left
+   the master carrying the no-load current, and VOUT held a limit cycle of 114.3 mV peak to peak (63.1 mV from
    0.9 V; light_load, ``signoff sim`` on commit 15a198e). The loop-gain
    bench at that sample's no-load point read a growing pair at 3.83 MHz
    (-43.7 degrees, what-if). Samples 1 to 30 met both light_load

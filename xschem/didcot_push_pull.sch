@@ -100,7 +100,7 @@ C {lab_pin.sym} 780 500 0 0 {name=l61 lab=DOWN}
 C {lab_pin.sym} 820 470 0 1 {name=l62 lab=OUT}
 C {lab_pin.sym} 820 500 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 820 530 0 1 {name=l64 lab=VSS}
-T {pull-down, k = 4; 1 um by 0.3 um: its mismatch sets the ATPS trip at no load} 200 560 0 0 0.2 0.2 {}
+T {pull-down, k = 4; 1 um by 0.3 um for matching, as its mismatch moves the ATPS trip at no load} 200 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l65 lab=EN}
 C {lab_pin.sym} 1020 -230 0 1 {name=l66 lab=VIN}
