@@ -5,20 +5,18 @@ proc pushpull_up {dev k y} {
     via via2 $x $y
 }
 
-# the column metal2 of a narrow device is under the minimum area when nothing else lands on it;
-# the stretch reaches at least 0.72 um below the column top, 0.144 um2 at 0.2 um wide
+# the column metal2 of a narrow device is under the minimum area when nothing else lands on it
 proc pushpull_stretch {dev k} {
     lassign [dict get $dev col] cb ct
     if {$ct - $cb < 0.7} {
-        vwire metal2 [column $dev $k] [expr {min($cb - 0.35, $ct - 0.72)}] [expr {$cb + 0.1}] 0.2
+        vwire metal2 [column $dev $k] [expr {$cb - 0.35}] [expr {$cb + 0.1}] 0.2
     }
 }
 
 # source column down in metal1 to its tie
 proc pushpull_down {dev k y} {
     set x [column $dev $k]
-    lassign [dict get $dev col] cb ct
-    vwire metal1 $x $y [expr {min($cb + 0.2, $ct)}]
+    vwire metal1 $x $y [expr {[lindex [dict get $dev col] 0] + 0.2}]
     pushpull_stretch $dev $k
 }
 
@@ -152,7 +150,7 @@ proc pushpull_draw {} {
 
     # boost pull-down row: 12 units, the diode, 12 units
     set boutl [mos xmbout_a sg13_lv_nmos 1.0 0.5 12 56.93 [expr {$y0 + 2.035}]]
-    set bdiode [mos xmbdiode sg13_lv_nmos 0.3 0.5 1 63.45 [expr {$y0 + 2.285}]]
+    set bdiode [mos xmbdiode sg13_lv_nmos 0.5 0.5 1 63.45 [expr {$y0 + 2.285}]]
     set boutr [mos xmbout_b sg13_lv_nmos 1.0 0.5 12 69.97 [expr {$y0 + 2.035}]]
     foreach dev [list $boutl $boutr] {
         for {set k 0} {$k <= 12} {incr k} {
@@ -165,9 +163,6 @@ proc pushpull_draw {} {
     }
     pushpull_diode $bdiode 0
     pushpull_down $bdiode 1 $n3tie
-    # the narrow diode's gate pad hangs below the strap; metal1 closes the notch to its drain riser
-    lassign [dict get $bdiode head] yb yt
-    rect metal1 [expr {[column $bdiode 0] + 0.1}] $yb [expr {[column $bdiode 0] + 0.3}] $yt
     set yg [headline $boutl]
     gatestrap $boutl [expr {$xin - 0.18}] [lindex [dict get $boutr gate] 1]
     stack 1 3 $xin $yg

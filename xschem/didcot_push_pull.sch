@@ -119,12 +119,12 @@ C {lab_pin.sym} 220 770 0 1 {name=l74 lab=BOOST}
 C {lab_pin.sym} 220 800 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 220 830 0 1 {name=l76 lab=SOURCE}
 T {matches the input} 240 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MBDIODE l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MBDIODE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 800 0 0 {name=l77 lab=BOOST}
 C {lab_pin.sym} 420 770 0 1 {name=l78 lab=BOOST}
 C {lab_pin.sym} 420 800 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 830 0 1 {name=l80 lab=VSS}
-T {takes the threshold less the input; 0.3 um sets the boost ratio to 80, so the slave alone carries 2 mA at slow, -20 C over mismatch} 440 850 0 0 0.2 0.2 {}
+T {takes the threshold less the input} 440 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MBOUT1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l83 lab=BOOST}
 C {lab_pin.sym} 20 1070 0 1 {name=l84 lab=OUT}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 4580 1100 0 0 {name=l175 lab=BOOST}
 C {lab_pin.sym} 4620 1070 0 1 {name=l176 lab=OUT}
 C {lab_pin.sym} 4620 1100 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 4620 1130 0 1 {name=l178 lab=VSS}
-T {boost pull-down, 80 times the diode in 24, conducts above about 1.2 mA} 0 1160 0 0 0.2 0.2 {}
+T {boost pull-down, 48 times in 24, conducts above about 1.2 mA} 0 1160 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CBOOST model=cap_cmim w=22.2u l=22.2u m=4 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l179 lab=BOOST}
