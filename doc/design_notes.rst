@@ -1371,6 +1371,59 @@ The master carrying the no-load current
    least phase margin of any row is now 46.4 degrees at fast, -20 C,
    RANGE=0, no load, CL 0, where it read 48.0 degrees before.
 
+Economy range at full load
+--------------------------
+
+The slave alone short of 2 mA at slow, -20 C
+   At RANGE=0, 2 mA, slow, -20 C, mismatch sample 28 of the 30 settled at
+   0.8093 V, against the specification's 0.864 V, and samples 17, 3 and 26
+   at 0.8751 to 0.8801 V (vout_economy_mismatch, ``signoff sim`` on commit
+   61d472a, extracted core, bias and pass cell from schematics). At sample
+   28 the operating point has EA_OUT at 0.014 V and GATE_SLAVE at 0.267 V.
+   With EA_OUT at VSS the push-pull stage sinks all it can, the four
+   pull-down units and the 24 boost units, and the slave's 1:80 replica
+   diode at GATE_SLAVE takes all of it, 33.7 uA. The slave then has 0.34 V
+   across it against a saturation voltage of 0.31 V and carries 2.0 mA,
+   59.5 times the diode's current; with VOUT at 0.9 V it would have 250 mV
+   and be in triode. The vout
+   row runs 2 mA at slow without mismatch, and vout_mismatch runs its
+   samples at typical with no load, so neither saw it.
+
+   An ideal sink of 10 uA on GATE_SLAVE brought each of the 30 samples to
+   0.894 V or more (operating points on copies of the same netlists). The
+   repairs below raised the boost mirror's ratio from 48, which raises the
+   stage's largest pull-down and leaves the boost's threshold of 1 uA as it
+   is. Over 100 samples of the same sequence, 5 fell below 0.864 V at 2 mA
+   before, and with the boost diode 0.3 um wide none did at 2.3 mA
+   (what-ifs that resize the devices in the extracted netlist, so the
+   mismatch draws stay in order). Each repair was drawn and passed DRC and
+   LVS, and each was left out:
+
+   - Boost units 1.35 um wide (ratio 65): the row was met (0.8950 V
+     least), but range_change_settling read 14.61 mV at slow, -20 C, 1 mA,
+     100 pF against 9 mV, and the units' drains on GATE_SLAVE cut the least
+     damping to 0.424 (45.3 degrees at fast, -20 C, RANGE=0, no load, CL 0).
+   - Boost diode 0.37 um (ratio 65): the row was met (0.8948 V least), but
+     the loop-gain bench's operating point at slow, -20 C, RANGE=1, 20 mA
+     did not converge, so phase_margin_full had no figure there. A 0.4 um
+     diode (ratio 60, the row not run) read 11.04 mV in
+     range_change_settling at 1 mA, CL 0.
+   - Boost diode 0.3 um (ratio 80), in a whole ``signoff run`` on commit
+     2ef9c86: the row was met (0.8963 V least) and
+     load_step_undershoot_mismatch fell to 179.2 mV, but
+     range_change_settling read 15.77 mV at slow, -20 C, 1 mA, CL 0 (at
+     most 8.02 mV before) and model_undershoot_error 34.2 % at slow (15.1 %
+     before).
+
+   At RANGE=0 and 1 mA the boost already conducts at slow, -20 C, and the
+   stronger mirror holds EA_OUT higher there (0.385 V against 0.376 V at
+   ratio 80). After RANGE rises at 12 us the master returns later
+   (GATE_MASTER below 1.0 V at 16.71 us against 16.42 us), and its
+   overshoot, now 0.916 V at 17.05 us, falls inside the settling window
+   that opens 5 us after the edge. The model's slave gain, a line through
+   the rest point, takes in the boost's knee and rose from 2.27 to 2.86 at
+   ratio 80. The row stays in signoff/pending with sample 28's 0.8093 V.
+
 First enable clamp, floor and tail boost, not in this release
 -------------------------------------------------------------
 

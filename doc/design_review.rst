@@ -532,3 +532,25 @@ release's ``signoff run signoff/didcot_rail.toml -j 8`` on commit 93fc982.
      - blocks light_load
      - Push-pull mirrors drawn for matching.
      - light_load rows met: at most 5.77 mV, ripple 0.469 mV.
+
+Review of the economy range at full load
+----------------------------------------
+
+This row was found after the light-load release. Its run is ``signoff sim``
+of vout_economy_mismatch on commit 61d472a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R37
+     - RANGE=0, 2 mA, slow, -20 C: sample 28 settled at 0.809 V; the
+       push-pull stage's largest pull-down met the replica diode's current.
+     - blocks vout_economy_mismatch
+     - Open; stronger boost mirrors missed range_change_settling.
+     - vout_economy_mismatch, pending.

@@ -76,7 +76,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 (the light-load release: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Its spec check passed 41 of 49 items in 3,414 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows and supply_dip_peak, which signoff/pending lists, and the pending row of the two light_load rows up to sample 152, which this run met and which was then removed. The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" because two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
+The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/run` made on a clean clone of commit f71b971, whose circuit is that of the light-load release (commit 93fc982: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Every value it wrote equals that of the light-load release's own run (`signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982), and only the row vout_economy_mismatch is new. Its spec check passed 41 of 49 items in 3,027 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows, supply_dip_peak and vout_economy_mismatch, which signoff/pending lists. vout_economy_mismatch reads "not run" because signoff writes no values for a row with a point that printed no figure, but it was run and fails: at RANGE=0, 2 mA, slow, -20 C, sample 28 of the 30 settles at 0.8093 V, where output_voltage prints no level as its operating point is more than 36 mV from 0.9 V, and the other samples hold 0.8751 V or more. The error amplifier's output has run to VSS there, and the push-pull stage cannot pull GATE_SLAVE low enough for the slave alone to carry 2 mA from 1.15 V (design notes, Economy range at full load). The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" for the same reason: two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -130,6 +130,7 @@ The table comes from `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc9
 | `light_load_ripple` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, 0 and 0.25 mA, CL 0 and 100 pF, fixed-seed mismatch | at most 2 | 0.09100 | 0.4687 | 0.4687 | mV | typical, RANGE=1, 0 mA, CL 0, 27 C, sample 3 | extracted core, bias and pass cell from schematics | met |
 | `light_load_band_sample` (project) | Largest distance of VOUT from 0.9 V over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 36 | 0.2215 | 5.634 | 5.634 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 10 | extracted core, bias and pass cell from schematics | met |
 | `light_load_ripple_sample` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 2 | 0.3284 | 0.4445 | 0.4445 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 125 | extracted core, bias and pass cell from schematics | met |
+| `vout_economy_mismatch` (project) | VOUT untrimmed, RANGE=0, 2 mA, CL 0 and 100 pF, -20 C, fixed-seed mismatch at the slow corner | 0.864 to 0.936 |  |  |  | V |  | extracted core, bias and pass cell from schematics | not run |
 
 Every phase-margin figure is the worst of three readings of the same AC runs, and at the four worst points the damping of the least-damped closed-loop pair sets it:
 
@@ -162,7 +163,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The whole CI run (`.ci/run` on a clean clone of commit b51fbe6 with an empty HOME) took 3,365 s, 56 min 5 s, of which 3,227 s were the regulator's spec check, so it is about twice the 30 minutes that the project allows itself on 8 cores.
+The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The row vout_economy_mismatch, added after that run, adds 60 output_voltage runs at slow, -20 C, RANGE=0, 2 mA, which took 17.9 CPU-minutes in the CI run below, the longest 30 s. The whole CI run (`.ci/run` on a clean clone of commit f71b971 with an empty HOME) took 3,149 s, 52 min 29 s, of which 3,027 s were the regulator's spec check, so it is still well over the 30 minutes that the project allows itself on 8 cores.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
