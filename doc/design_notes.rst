@@ -1319,8 +1319,9 @@ mismatch models; the others from the release run named at the end.
 
 The master carrying the no-load current
    At typical, -20 C, mismatch sample 152 of the fixed-seed sequence left
-   the master carrying the no-load current, and VOUT held a limit cycle of 114.3 mV peak to peak (63.1 mV from
-   0.9 V; light_load, ``signoff sim`` on commit 15a198e). The loop-gain
+   the master carrying the no-load current, and VOUT held a limit cycle of
+   114.3 mV peak to peak (63.1 mV from 0.9 V; light_load, ``signoff sim`` on
+   commit 15a198e). The loop-gain
    bench at that sample's no-load point read a growing pair at 3.83 MHz
    (-43.7 degrees, what-if). Samples 1 to 30 met both light_load
    rows (at most 5.85 mV from 0.9 V and 0.458 mV of ripple). At the ATPS's
@@ -1385,9 +1386,9 @@ The slave alone short of 2 mA at slow, -20 C
    diode at GATE_SLAVE takes all of it, 33.7 uA. The slave then has 0.34 V
    across it against a saturation voltage of 0.31 V and carries 2.0 mA,
    59.5 times the diode's current; with VOUT at 0.9 V it would have 250 mV
-   and be in triode. The vout
-   row runs 2 mA at slow without mismatch, and vout_mismatch runs its
-   samples at typical with no load, so neither saw it.
+   and be in triode. The vout row runs 2 mA at slow without mismatch, and
+   vout_mismatch runs its samples at typical with no load, so neither saw
+   it.
 
    An ideal sink of 10 uA on GATE_SLAVE brought each of the 30 samples to
    0.894 V or more (operating points on copies of the same netlists). The
