@@ -394,40 +394,42 @@ proc atps_draw {} {
     hwire metal3 $track_down [column $downleft 0] [column $downright 4]
 
     # COMPARE floor: replica stack and clamp over the ramp capacitor, the bias under its own well
-    set floorbot [atps_device xmfloorbot $nmos 0.5 1 8 65.8 33.8]
-    set floordiode [atps_device xmfloordiode $nmos 1 1 1 78.0 33.8]
-    set floorclamp [atps_device xmfloorclamp $nmos 1 1 1 81.2 33.8]
+    set floorbot [atps_device xmfloorbot $nmos 1 1 8 65.8 33.8]
+    set floordiode [atps_device xmfloordiode $nmos 1 1 3 78.0 33.8]
+    set floorclamp [atps_device xmfloorclamp $nmos 0.5 1 1 83.6 33.8]
     foreach k {1 3 5 7} {
         tie_column $floorbot $k 33.22
     }
     gatestrap $floorbot [expr {[column $floorbot 0] - 0.15}] [expr {[column $floorbot 8] + 0.15}]
-    # the kit cell's column metal2 is too small at 0.5 um, so it is widened up to the strap
     foreach k {0 2 4 6 8} {
         tie_column $floorbot $k [headline $floorbot]
-        vwire metal2 [column $floorbot $k] [lindex [dict get $floorbot col] 0] [headline $floorbot]
     }
     # links meet the kit cell's column metal2, which carries its own via1; FLOOR passes the
-    # diode's drain column on metal3, under the ATPS tracks
-    set floor_link 34.3
+    # diode's drain columns on metal3, under the ATPS tracks
     set track_floor_low 33.5
-    foreach dev [list $floorbot $floordiode] k {8 1} {
+    foreach dev [list $floorbot $floordiode $floordiode] k {8 1 3} {
         set x [column $dev $k]
         vwire metal2 $x $track_floor_low [lindex [dict get $dev col] 0]
         via via2 $x $track_floor_low
     }
-    hwire metal3 $track_floor_low [column $floorbot 8] [column $floordiode 1]
-    tie_column $floordiode 0 [headline $floordiode]
-    gatestrap $floordiode [expr {[column $floordiode 0] - 0.15}] [expr {[finger $floorclamp 0] + 0.5}]
+    hwire metal3 $track_floor_low [column $floorbot 8] [column $floordiode 3]
+    # FLOOR_GATE: the diode's drains, its gates and the clamp's gate, which sits lower
+    foreach k {0 2} {
+        tie_column $floordiode $k [headline $floordiode]
+    }
+    set x [finger $floorclamp 0]
+    gatestrap $floordiode [expr {[column $floordiode 0] - 0.15}] [expr {$x + 0.15}]
+    vwire metal1 $x [lindex [dict get $floorclamp head] 0] [headline $floordiode]
     set track_floor 35.4
-    set floor_gate 80.4
+    set floor_gate 83.0
     via via1 $floor_gate [headline $floordiode]
     vwire metal2 $floor_gate [headline $floordiode] $track_floor 0.36
     via via2 $floor_gate $track_floor
     set x [column $floorclamp 0]
-    vwire metal2 $x $floor_link 35.57
+    vwire metal2 $x [lindex [dict get $floorclamp col] 0] 35.57
     via via1 $x 35.57
     set x [column $floorclamp 1]
-    vwire metal2 $x $track_compare $floor_link
+    vwire metal2 $x $track_compare [lindex [dict get $floorclamp col] 1]
     via via2 $x $track_compare
 
     set floorref [atps_device xmfloorref $pmos 0.5 2 1 106.6 33.6 1]
