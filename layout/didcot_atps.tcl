@@ -393,61 +393,6 @@ proc atps_draw {} {
     hwire metal3 $track_out [column $keepleft 0] 45.7
     hwire metal3 $track_down [column $downleft 0] [column $downright 4]
 
-    # COMPARE floor: replica stack and clamp over the ramp capacitor, the bias under its own well
-    set floorbot [atps_device xmfloorbot $nmos 1 1 8 65.8 33.8]
-    set floordiode [atps_device xmfloordiode $nmos 1 1 3 78.0 33.8]
-    set floorclamp [atps_device xmfloorclamp $nmos 0.5 1 1 83.6 33.8]
-    foreach k {1 3 5 7} {
-        tie_column $floorbot $k 33.22
-    }
-    gatestrap $floorbot [expr {[column $floorbot 0] - 0.15}] [expr {[column $floorbot 8] + 0.15}]
-    foreach k {0 2 4 6 8} {
-        tie_column $floorbot $k [headline $floorbot]
-    }
-    # links meet the kit cell's column metal2, which carries its own via1; FLOOR passes the
-    # diode's drain columns on metal3, under the ATPS tracks
-    set track_floor_low 33.5
-    foreach dev [list $floorbot $floordiode $floordiode] k {8 1 3} {
-        set x [column $dev $k]
-        vwire metal2 $x $track_floor_low [lindex [dict get $dev col] 0]
-        via via2 $x $track_floor_low
-    }
-    hwire metal3 $track_floor_low [column $floorbot 8] [column $floordiode 3]
-    # FLOOR_GATE: the diode's drains, its gates and the clamp's gate, which sits lower
-    foreach k {0 2} {
-        tie_column $floordiode $k [headline $floordiode]
-    }
-    set x [finger $floorclamp 0]
-    gatestrap $floordiode [expr {[column $floordiode 0] - 0.15}] [expr {$x + 0.15}]
-    vwire metal1 $x [lindex [dict get $floorclamp head] 0] [headline $floordiode]
-    set track_floor 35.4
-    set floor_gate 83.0
-    via via1 $floor_gate [headline $floordiode]
-    vwire metal2 $floor_gate [headline $floordiode] $track_floor 0.36
-    via via2 $floor_gate $track_floor
-    set x [column $floorclamp 0]
-    vwire metal2 $x [lindex [dict get $floorclamp col] 0] 35.57
-    via via1 $x 35.57
-    set x [column $floorclamp 1]
-    vwire metal2 $x $track_compare [lindex [dict get $floorclamp col] 1]
-    via via2 $x $track_compare
-
-    set floorref [atps_device xmfloorref $pmos 0.5 2 1 106.6 33.6 1]
-    rect nwell 104.5 31.5 110.0 34.6
-    gatestrap $floorref
-    set x [finger $floorref 0]
-    via via1 $x [headline $floorref]
-    vwire metal2 $x $track_bias [headline $floorref] 0.2
-    via via2 $x $track_bias
-    hwire metal3 $track_bias $riser $x
-    set x [column $floorref 0]
-    lassign [dict get $floorref col] lo hi
-    vwire metal2 $x [expr {($lo + $hi) / 2.0}] $track_floor
-    via via2 $x $track_floor
-    hwire metal3 $track_floor $floor_gate $x
-    hwire metal1 $vin_high 88.4 [expr {[column $floorref 1] + 0.15}] 0.24
-    tie_column $floorref 1 $vin_high
-
     # pins
     stack 1 4 5.0 $vin_high
     vwire metal4 5.0 $vin_high $top 0.36

@@ -372,27 +372,3 @@ T {discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
 T {minimum switch} 1040 -1250 0 0 0.2 0.2 {}
 T {near the sink in size, so the sink copies the trickle, about 50 nA, at RANGE=1} 1240 -1250 0 0 0.2 0.2 {}
 T {about 50 nA holds RAMP just below the sink threshold, so the ramp starts as RANGE falls} 1440 -1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1600 0 0 {name=MFLOORREF l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -1600 0 0 {name=l3001 lab=IBIAS}
-C {lab_pin.sym} 20 -1630 0 1 {name=l3002 lab=VIN}
-C {lab_pin.sym} 20 -1600 0 1 {name=l3003 lab=VIN}
-C {lab_pin.sym} 20 -1570 0 1 {name=l3004 lab=FLOOR_GATE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1600 0 0 {name=MFLOORDIODE l=1u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -1600 0 0 {name=l3005 lab=FLOOR_GATE}
-C {lab_pin.sym} 220 -1630 0 1 {name=l3006 lab=FLOOR_GATE}
-C {lab_pin.sym} 220 -1600 0 1 {name=l3007 lab=VSS}
-C {lab_pin.sym} 220 -1570 0 1 {name=l3008 lab=FLOOR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1600 0 0 {name=MFLOORBOT l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -1600 0 0 {name=l3009 lab=FLOOR}
-C {lab_pin.sym} 420 -1630 0 1 {name=l3010 lab=FLOOR}
-C {lab_pin.sym} 420 -1600 0 1 {name=l3011 lab=VSS}
-C {lab_pin.sym} 420 -1570 0 1 {name=l3012 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1600 0 0 {name=MFLOORCLAMP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -1600 0 0 {name=l3013 lab=FLOOR_GATE}
-C {lab_pin.sym} 620 -1630 0 1 {name=l3014 lab=VIN}
-C {lab_pin.sym} 620 -1600 0 1 {name=l3015 lab=VSS}
-C {lab_pin.sym} 620 -1570 0 1 {name=l3016 lab=COMPARE}
-T {a quarter of the 1 uA diode biases the floor replica; off with the ATPS} 40 -1550 0 0 0.2 0.2 {}
-T {six times the clamp, so the clamp sources a sixth of the stack current with COMPARE at FLOOR} 240 -1550 0 0 0.2 0.2 {}
-T {16 compare-diode units at a quarter uA: FLOOR is the compare diode at 1/20 of the trip current, some 85 mV under the trip at -20 C} 440 -1550 0 0 0.2 0.2 {}
-T {holds COMPARE about 0.1 V above the input units' triode level when they take more than I0, so the master starts in time at any VIN; at the trip it sources a few nA, and at ff, 85 C, no load the rail rings 1.95 mV (1.93 mV without)} 640 -1550 0 0 0.2 0.2 {}
