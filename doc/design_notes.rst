@@ -1425,6 +1425,46 @@ The slave alone short of 2 mA at slow, -20 C
    the rest point, takes in the boost's knee and rose from 2.27 to 2.86 at
    ratio 80. The row stays in signoff/pending with sample 28's 0.8093 V.
 
+Load step at the input range's ends
+-----------------------------------
+
+The master late at 1.32 V
+   At slow, -20 C the load step read 221.8 mV of undershoot at VIN 1.32 V
+   against 144.0 mV at the corner's own 1.15 V (load_step_undershoot_slow_vin,
+   ``signoff sim`` on commit ccb5d70, extracted core, bias and pass cell
+   from schematics). At 0.1 mA the push-pull pull-down units, whose drains
+   sit at GATE_SLAVE and so follow VIN, copy 1.45 times the DOWN diode's
+   current at 1.32 V and 1.20 times at 1.15 V (operating points of the
+   schematic). DRIVE then rests higher (0.448 V against 0.434 V), the ATPS
+   input units take more than I0, and COMPARE rests at 0.126 V in place of
+   0.280 V. After the load edge COMPARE climbs about 0.2 V before the master
+   conducts, and GATE_MASTER was 0.3 V below VIN about 200 ns later than at
+   1.15 V. The other eleven points of the three rows, typical at both ends
+   and fast at 1.15 V, read 77.5 to 161.1 mV. Three repairs were tried and
+   left out:
+
+   - Pull-down units 0.4 and 0.6 um long read 214.1 and 195.6 mV there
+     (what-ifs on copies of the extracted netlists), and longer units had
+     already cost phase margin at fast, no load, CL 0 (Light-load release).
+   - A floor on COMPARE: a 0.25 uA copy of the bias into a 1u/1u diode over
+     eight 0.5u/1u units of the compare diode, and a 1u/1u follower from VIN
+     that sources into COMPARE below that level. It met the row, and
+     load_step_undershoot_mismatch, but lifted COMPARE at fast, 85 C, no
+     load from 0.1225 to 0.1315 V, where the input units take only about
+     2 % more than I0, and ringing_full read 2.1187 mV against 2 mV there
+     (whole ``signoff run`` on commit 0038692).
+   - A lower floor (a 3u/1u diode over 16 units, a 0.5u/1u follower) read
+     127.8 mV at worst on the three rows and 196.3 mV over the mismatch
+     samples, and 1.9495 mV of ringing. In the whole ``signoff run`` on
+     commit ee8e342 the loop-gain bench's operating point at slow, -20 C,
+     RANGE=1, 20 mA did not converge, so phase_margin_full had no figure
+     there, and light_load_band_sample read 47.8 mV at sample 116, a draw
+     that the added devices reorder; the floor's own part in it was not
+     isolated.
+
+   The row stays in signoff/pending with 221.8 mV. A cascoded pull-down,
+   which would remove the cause, was not built.
+
 First enable clamp, floor and tail boost, not in this release
 -------------------------------------------------------------
 

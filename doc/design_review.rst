@@ -554,3 +554,25 @@ of vout_economy_mismatch on commit 61d472a.
      - blocks vout_economy_mismatch
      - Open; stronger boost mirrors missed range_change_settling.
      - vout_economy_mismatch, pending.
+
+Review of the load step at the input range's ends
+-------------------------------------------------
+
+This row was found after the economy-range review. Its run is ``signoff
+sim`` of load_step on commit ccb5d70.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R38
+     - Slow, -20 C, 1.32 V: undershoot 221.8 mV; COMPARE rested 0.15 V
+       lower than at 1.15 V, so the master started late.
+     - blocks load_step
+     - Open; two COMPARE floors met it and missed other rows.
+     - load_step_undershoot_slow_vin, pending.
