@@ -1439,9 +1439,9 @@ The master late at 1.32 V
    input units take more than I0, and COMPARE rests at 0.126 V in place of
    0.280 V. After the load edge COMPARE climbs about 0.2 V before the master
    conducts, and GATE_MASTER was 0.3 V below VIN about 200 ns later than at
-   1.15 V. The other eleven points of the three rows, typical at both ends
-   and fast at 1.15 V, read 77.5 to 161.1 mV. Three repairs were tried and
-   left out:
+   1.15 V. The other seven points of the three rows, typical at both ends,
+   slow at 1.32 V and 85 C and fast at 1.15 V, read 85.6 to 161.1 mV. Three
+   repairs were tried and left out:
 
    - Pull-down units 0.4 and 0.6 um long read 214.1 and 195.6 mV there
      (what-ifs on copies of the extracted netlists), and longer units had
