@@ -76,7 +76,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/run` made on a clean clone of commit f71b971, whose circuit is that of the light-load release (commit 93fc982: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Every value it wrote equals that of the light-load release's own run (`signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982), and only the row vout_economy_mismatch is new. Its spec check passed 41 of 49 items in 3,027 s, and both planted faults were caught. The eight failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples, phase_margin_onset, the two range_change band rows, supply_dip_peak and vout_economy_mismatch, which signoff/pending lists. vout_economy_mismatch reads "not run" because signoff writes no values for a row with a point that printed no figure, but it was run and fails: at RANGE=0, 2 mA, slow, -20 C, sample 28 of the 30 settles at 0.8093 V, where output_voltage prints no level as its operating point is more than 36 mV from 0.9 V, and the other samples hold 0.8751 V or more. The error amplifier's output has run to VSS there, and the push-pull stage cannot pull GATE_SLAVE low enough for the slave alone to carry 2 mA from 1.15 V (design notes, Economy range at full load). The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" for the same reason: two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
+The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/run` made on a clean clone of commit 33f9f05, whose circuit is that of the light-load release (commit 93fc982: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Every value that it shares with the light-load release's own run (`signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982) is equal to it, and the six load_step rows at the ends of the input range that the corners do not run (`*_vin`: typical at 1.15 and 1.32 V, slow at 1.32 V, fast at 1.15 V, -20 and 85 C) are new. Its spec check passed 46 of 55 items in 3,131 s, and both planted faults were caught. The nine failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples and at slow, -20 C, 1.32 V (221.8 mV, load_step_undershoot_slow_vin), phase_margin_onset, the two range_change band rows, supply_dip_peak and vout_economy_mismatch, which signoff/pending lists. At 1.32 V the push-pull pull-down units copy more of the DOWN diode's current, so COMPARE rests lower at light load and the master starts about 200 ns later than at 1.15 V (design notes, Load step at the input range's ends). vout_economy_mismatch reads "not run" because signoff writes no values for a row with a point that printed no figure, but it was run and fails: at RANGE=0, 2 mA, slow, -20 C, sample 28 of the 30 settles at 0.8093 V, where output_voltage prints no level as its operating point is more than 36 mV from 0.9 V, and the other samples hold 0.8751 V or more. The error amplifier's output has run to VSS there, and the push-pull stage cannot pull GATE_SLAVE low enough for the slave alone to carry 2 mA from 1.15 V (design notes, Economy range at full load). The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" for the same reason: two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -109,6 +109,12 @@ The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/
 | `ringing_economy` (project) | Peak-to-peak VOUT 300 to 500 ns after a 20 uA, 1 us load pulse, RANGE=0, 0 and 2 mA, CL 0 and 100 pF | at most 2 | 0.04210 | 1.340 | 1.847 | mV | slow, RANGE=0, 0 mA, CL 100 pF, 85 C | extracted core, bias and pass cell from schematics | met |
 | `load_step_undershoot_mismatch` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 63.01 | 252.9 | 252.9 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 17 | extracted core, bias and pass cell from schematics | missed |
 | `load_step_overshoot_mismatch` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, fixed-seed mismatch | at most 200 | 18.41 | 28.05 | 28.05 | mV | typical, RANGE=1, CL 100 pF, -20 C, sample 25 | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot_typical_vin` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.15 and 1.32 V | at most 200 | 94.61 | 161.1 | 161.1 | mV | typical, RANGE=1, CL 100 pF, -20 C, VIN 1.15 V | extracted core, bias and pass cell from schematics | met |
+| `load_step_undershoot_slow_vin` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.32 V | at most 200 | 114.9 |  | 221.8 | mV | slow, RANGE=1, CL 100 pF, -20 C, VIN 1.32 V | extracted core, bias and pass cell from schematics | missed |
+| `load_step_undershoot_fast_vin` (project) | Undershoot, 0.1 to 10 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.15 V | at most 200 | 85.58 |  | 86.00 | mV | fast, RANGE=1, CL 100 pF, -20 C, VIN 1.15 V | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot_typical_vin` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.15 and 1.32 V | at most 200 | 20.23 | 32.65 | 32.65 | mV | typical, RANGE=1, CL 100 pF, 85 C, VIN 1.15 V | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot_slow_vin` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.32 V | at most 200 | 24.59 |  | 28.60 | mV | slow, RANGE=1, CL 100 pF, 85 C, VIN 1.32 V | extracted core, bias and pass cell from schematics | met |
+| `load_step_overshoot_fast_vin` (project) | Overshoot, 10 to 0.1 mA in 1 us, RANGE=1, CL 100 pF, VIN 1.15 V | at most 200 | 21.21 |  | 32.90 | mV | fast, RANGE=1, CL 100 pF, 85 C, VIN 1.15 V | extracted core, bias and pass cell from schematics | met |
 | `handover_mismatch` (project) | Load at which the master carries 10 %, RANGE=1, fixed-seed mismatch | 0.25 to 1 | 0.05000 | 0.05000 | 0.7014 | mA | typical, RANGE=1, -20 C, sample 3 | extracted core, bias and pass cell from schematics | missed |
 | `phase_margin_onset` (project) | Phase margin at 0.9, 1.0, 1.2 and 1.5 times the handover that the deck's own sweep finds, RANGE=1, CL 0 and 100 pF | at least 45 |  |  |  | deg |  | extracted core, bias and pass cell from schematics | not run |
 | `range_change_band` (project) | Largest distance of VOUT from 0.9 V while RANGE falls and rises, 0.1, 1 and 2 mA current load, CL 0 and 100 pF | at most 36 | 2.738 | 28.59 | 53.90 | mV | slow, 2 mA, CL 100 pF, -20 C | extracted core, bias and pass cell from schematics | missed |
@@ -163,7 +169,7 @@ The picture of the core's layout stays doc/didcot_core_layout.png, made by `make
 
 ## Sign-off cost
 
-The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The row vout_economy_mismatch, added after that run, adds 60 output_voltage runs at slow, -20 C, RANGE=0, 2 mA, which took 17.9 CPU-minutes in the CI run below, the longest 30 s. The whole CI run (`.ci/run` on a clean clone of commit f71b971 with an empty HOME) took 3,149 s, 52 min 29 s, of which 3,027 s were the regulator's spec check, so it is still well over the 30 minutes that the project allows itself on 8 cores.
+The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982 took 3,414 s for its spec check and 106 s for its two planted faults, 58 min 41 s of wall time and 462 CPU-minutes of user time (`/usr/bin/time -v`) in 1,109 runs, with at most 172 MB resident and no other simulation on the machine. The time of each bench below is the sum over its runs of the time from writing the deck to the last file of its folder, one ngspice thread a run and eight runs on eight cores, so it stands for CPU time; the sum is 453 minutes. Most of a run's time goes into the 50 ps windows. The light_load bench takes over a third of the whole: 362 runs of 20 us each, 240 over the 30 samples and 122 more up to sample 152, since signoff runs the samples that the two sets share once. The row vout_economy_mismatch, added after that run, adds 60 output_voltage runs at slow, -20 C, RANGE=0, 2 mA, which took 17.9 CPU-minutes in the CI run on commit f71b971, the longest 30 s. The six `*_vin` load_step rows, added after that, share 8 load_step runs, which took 6.6 CPU-minutes in the CI run below, the longest 51 s. The whole CI run (`.ci/run` on a clean clone of commit 33f9f05 with an empty HOME) took 3,281 s, 54 min 41 s, of which 3,131 s were the regulator's spec check, so it is still well over the 30 minutes that the project allows itself on 8 cores.
 
 | Bench | Runs | CPU-minutes | Longest run (s) |
 |---|---|---|---|
