@@ -44,7 +44,7 @@ The capacitor plates of the whole macro, summed from the schematics, take 34,848
 | SENSE | input | 0.9 V | top of the feedback divider, tied to VOUT at the load |
 | VREF | input | 0.5 V | reference, driven through an RC low-pass |
 | EN | input | CMOS, VIN domain | high enables the macro |
-| RANGE | input | CMOS, VIN domain | 0 economy (0 to 2 mA), 1 full (0 to 20 mA) |
+| RANGE | input | CMOS, VIN domain | 0 economy (0 to 2 mA; a load step with 1 us edges fails there, as VOUT leaves the 4 % band), 1 full (0 to 20 mA; the load-step figures hold at RANGE=1 only, so fast load changes need it) |
 
 ## Use
 
