@@ -5,8 +5,8 @@
 xea VIN VSS FB VREF EA_OUT IBIAS_EA EN READY didcot_error_amp
 
 * both gates stay at VIN until the clamp has brought EA_OUT back to its working level
-xpp VIN VSS DRIVE GATE_SLAVE IBIAS_PP READY RANGE SLAVE_COPY didcot_push_pull
-xatps VIN VSS DRIVE GATE_MASTER IBIAS_ATPS READY RANGE SLAVE_COPY didcot_atps
+xpp VIN VSS DRIVE GATE_SLAVE IBIAS_PP READY RANGE didcot_push_pull
+xatps VIN VSS DRIVE GATE_MASTER IBIAS_ATPS READY RANGE didcot_atps
 
 * 7.2 pF, the most that keeps 0.6 MHz of unity gain at slow and the late no-load ringing under
 * 2 mV; eight units, as a MIM plate is at most 30 um, with the top plates on the high-impedance node

@@ -372,40 +372,3 @@ T {discharges RAMP after RANGE rises} 840 -1250 0 0 0.2 0.2 {}
 T {minimum switch} 1040 -1250 0 0 0.2 0.2 {}
 T {near the sink in size, so the sink copies the trickle, about 50 nA, at RANGE=1} 1240 -1250 0 0 0.2 0.2 {}
 T {about 50 nA holds RAMP just below the sink threshold, so the ramp starts as RANGE falls} 1440 -1250 0 0 0.2 0.2 {}
-C {ipin.sym} -300 80 0 0 {name=p8 lab=COPY}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1600 0 0 {name=MCOPYSWITCH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -1600 0 0 {name=l3010 lab=ON}
-C {lab_pin.sym} 220 -1630 0 1 {name=l3011 lab=COPY}
-C {lab_pin.sym} 220 -1600 0 1 {name=l3012 lab=VSS}
-C {lab_pin.sym} 220 -1570 0 1 {name=l3013 lab=SENSED}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1600 0 0 {name=MCOPYDIODE l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -1600 0 0 {name=l3020 lab=SENSED}
-C {lab_pin.sym} 420 -1630 0 1 {name=l3021 lab=SENSED}
-C {lab_pin.sym} 420 -1600 0 1 {name=l3022 lab=VSS}
-C {lab_pin.sym} 420 -1570 0 1 {name=l3023 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1600 0 0 {name=MCOPYMIRROR l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -1600 0 0 {name=l3030 lab=SENSED}
-C {lab_pin.sym} 620 -1630 0 1 {name=l3031 lab=FLOOR}
-C {lab_pin.sym} 620 -1600 0 1 {name=l3032 lab=VSS}
-C {lab_pin.sym} 620 -1570 0 1 {name=l3033 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1600 0 0 {name=MFLOORREF l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -1600 0 0 {name=l3040 lab=IBIAS}
-C {lab_pin.sym} 820 -1630 0 1 {name=l3041 lab=VIN}
-C {lab_pin.sym} 820 -1600 0 1 {name=l3042 lab=VIN}
-C {lab_pin.sym} 820 -1570 0 1 {name=l3043 lab=FLOOR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1600 0 0 {name=MFLOORDIODE l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -1600 0 0 {name=l3050 lab=FLOOR}
-C {lab_pin.sym} 1020 -1630 0 1 {name=l3051 lab=FLOOR}
-C {lab_pin.sym} 1020 -1600 0 1 {name=l3052 lab=VSS}
-C {lab_pin.sym} 1020 -1570 0 1 {name=l3053 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1600 0 0 {name=MFLOORSINK l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 -1600 0 0 {name=l3060 lab=FLOOR}
-C {lab_pin.sym} 1220 -1630 0 1 {name=l3061 lab=COMPARE}
-C {lab_pin.sym} 1220 -1600 0 1 {name=l3062 lab=VSS}
-C {lab_pin.sym} 1220 -1570 0 1 {name=l3063 lab=VSS}
-T {minimum switch, no slave copy current while the ATPS is off} 240 -1550 0 0 0.2 0.2 {}
-T {1 um, as the floor mirror} 440 -1550 0 0 0.2 0.2 {}
-T {1:1, takes the copy's current from FLOOR} 640 -1550 0 0 0.2 0.2 {}
-T {0.25 uA, the slave copy's current at about 40 uA in the slave} 840 -1550 0 0 0.2 0.2 {}
-T {carries the reference less the copy} 1040 -1550 0 0 0.2 0.2 {}
-T {5 times, 0.9 uA at no load; 10 times doubled the release overshoot at slow, -20 C} 1240 -1550 0 0 0.2 0.2 {}

@@ -300,10 +300,3 @@ C {lab_pin.sym} 2580 -200 0 0 {name=l412 lab=IBIAS}
 C {lab_pin.sym} 2620 -230 0 1 {name=l413 lab=VIN}
 C {lab_pin.sym} 2620 -200 0 1 {name=l414 lab=VIN}
 C {lab_pin.sym} 2620 -170 0 1 {name=l415 lab=DOWN}
-C {opin.sym} -300 80 0 0 {name=p8 lab=COPY}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MSLAVECOPY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -800 0 0 {name=l3000 lab=OUT}
-C {lab_pin.sym} 20 -830 0 1 {name=l3001 lab=VIN}
-C {lab_pin.sym} 20 -800 0 1 {name=l3002 lab=VIN}
-C {lab_pin.sym} 20 -770 0 1 {name=l3003 lab=COPY}
-T {1:160 of the slave for the ATPS floor; its drain is not at VOUT, and the floor needs no accuracy} 40 -750 0 0 0.2 0.2 {}

@@ -8,7 +8,6 @@ V {}
 S {}
 E {}
 P 4 5 -140 -100 140 -100 140 100 -140 100 -140 -100 {}
-L 4 140 40 160 40 {}
 L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 L 4 -160 -60 -140 -60 {}
@@ -23,7 +22,6 @@ B 5 157.5 -2.5 162.5 2.5 {name=OUT dir=out sim_pinnumber=4}
 B 5 -162.5 -22.5 -157.5 -17.5 {name=IBIAS dir=in sim_pinnumber=5}
 B 5 -162.5 17.5 -157.5 22.5 {name=EN dir=in sim_pinnumber=6}
 B 5 -162.5 57.5 -157.5 62.5 {name=RANGE dir=in sim_pinnumber=7}
-B 5 157.5 37.5 162.5 42.5 {name=COPY dir=out sim_pinnumber=8}
 T {VIN} 0 -92 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 80 0 0 0.2 0.2 {hcenter=true}
 T {IN} -135 -66 0 0 0.2 0.2 {}
@@ -31,6 +29,5 @@ T {IBIAS} -135 -26 0 0 0.2 0.2 {}
 T {EN} -135 14 0 0 0.2 0.2 {}
 T {RANGE} -135 54 0 0 0.2 0.2 {}
 T {OUT} 135 -6 0 1 0.2 0.2 {}
-T {COPY} 135 34 0 1 0.2 0.2 {}
 T {@symname} 0 -8 0 0 0.3 0.3 {hcenter=true}
 T {@name} -140 -115 0 0 0.2 0.2 {}
