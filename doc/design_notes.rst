@@ -1465,6 +1465,59 @@ The master late at 1.32 V
    The row stays in signoff/pending with 221.8 mV. A cascoded pull-down,
    which would remove the cause, was not built.
 
+Light load at the slow corner
+-----------------------------
+
+A trip below the no-load current
+   At slow, -20 C, RANGE=1, mismatch samples 86, 116 and 125 of samples 1 to
+   125 held a limit cycle with no load, at worst 98.99 mV peak to peak and
+   58.07 mV from 0.9 V (sample 116, CL 0; light_load_ripple_slow_sample and
+   light_load_band_slow_sample, ``signoff sim`` on commit 10fb9dc,
+   extracted core, bias and pass cell from schematics). At 0.25 mA they
+   swung 22.5 to 75.1 mV (what-if copies of the same decks). With no load,
+   operating points of samples 1 to 300 put GATE_MASTER 0.32 to 0.40 V below
+   VIN in samples 3, 86, 102, 116, 125, 159 and 225, and within 0.1 V of VIN
+   in every other sample. The nominal trip there is 0.116 mA, and in these
+   samples the mismatch of the push-pull stage's mirrors puts it below the
+   no-load current of about 10 uA. The master then carries the light load
+   with the slave nearly off, and the master path alone gives the Miller
+   loop a growing pair at 3 to 8 MHz. The loop-gain bench on samples 86, 116
+   and 125 read -12.0 to -37.4 degrees from 20 to 200 uA. The light_load
+   rows at typical drew no such sample, and no stability row runs mismatch.
+
+   The trip cannot simply move up, because the load step from 0.1 mA needs
+   it near 0.1 mA at slow, -20 C (Light-load release). Three repairs were
+   tried on copies of the extracted netlists, with the added devices after
+   every other device so that each sample kept its draws. Each was left out:
+
+   - A floor on the master set by the slave's current. A 1:160 copy of the
+     slave, mirrored against a 0.25 uA reference, drove a sink of five
+     times the difference onto COMPARE, about 0.9 uA with no load and none
+     above about 40 uA in the slave. No sample of 300 at slow, -20 C, nor of
+     150 at each of six other corner and temperature pairs, kept the master
+     on with no load, and samples 86, 116 and 125 settled there. Between
+     the trip and the floor's zero, however, the sink adds five times the
+     input units' share to the master path's gain. The same samples read
+     down to -52.8 degrees from 20 uA to 0.5 mA and swung 37.9 to 103.7 mV
+     at 0.25 mA. This floor was also drawn and passed the core's DRC and
+     LVS.
+   - The same floor with a 0.625 uA reference, so its zero lies near 0.1 mA.
+     The samples settled with no load and at 0.05 mA, and the nominal load
+     step was unchanged, but at 0.25 mA five of their six points swung 36.6
+     to 92.5 mV.
+   - A resistor of 20 or 50 kOhm from VIN to GATE_MASTER beside the keep
+     current, so that the GATE_MASTER pole stays up while the master
+     carries little. Sample 116 read -38 to +24 and -73 to -18 degrees from
+     no load to 0.5 mA.
+
+   A floor lifts a low trip by only a fraction of its own zero and raises
+   the master path's gain by the same factor, so no size of it serves both.
+   Two further cases that the review of the floor raised, a weak copy that
+   lifts the handover and the supply's ends, were not run once the floor
+   was left out. The repair at the cause is a trip set by the slave's own
+   current (Slave-sense ATPS, not in this release). Both rows stay in
+   signoff/pending with sample 116's figures.
+
 First enable clamp, floor and tail boost, not in this release
 -------------------------------------------------------------
 

@@ -576,3 +576,26 @@ sim`` of load_step on commit ccb5d70.
      - blocks load_step
      - Open; two COMPARE floors met it and missed other rows.
      - load_step_undershoot_slow_vin, pending.
+
+Review of the light-load floor
+------------------------------
+
+The floor was reviewed as a changed plan by a reviewer who had only the
+specification and that plan. Its run is the loop-gain bench on copies of the
+extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R39
+     - Slow, -20 C, samples 86, 116, 125, 20 uA to 0.5 mA: the floor
+       multiplies the master path's gain, down to -52.8 degrees.
+     - blocks light_load
+     - Open; floor left out.
+     - light_load_band_slow_sample, pending.
