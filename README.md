@@ -76,7 +76,7 @@ ngspice damps a 50 to 400 MHz oscillation to microvolts when its step is 50 ns o
 
 ## Results
 
-The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/run` made on a clean clone of commit 33f9f05, whose circuit is that of the light-load release (commit 93fc982: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Every value that it shares with the light-load release's own run (`signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982) is equal to it, and the six load_step rows at the ends of the input range that the corners do not run (`*_vin`: typical at 1.15 and 1.32 V, slow at 1.32 V, fast at 1.15 V, -20 and 85 C) are new. Its spec check passed 46 of 55 items in 3,131 s, and both planted faults were caught. The nine failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples and at slow, -20 C, 1.32 V (221.8 mV, load_step_undershoot_slow_vin), phase_margin_onset, the two range_change band rows, supply_dip_peak and vout_economy_mismatch, which signoff/pending lists. At 1.32 V the push-pull pull-down units copy more of the DOWN diode's current, so COMPARE rests lower at light load and the master starts about 200 ns later than at 1.15 V (design notes, Load step at the input range's ends). vout_economy_mismatch reads "not run" because signoff writes no values for a row with a point that printed no figure, but it was run and fails: at RANGE=0, 2 mA, slow, -20 C, sample 28 of the 30 settles at 0.8093 V, where output_voltage prints no level as its operating point is more than 36 mV from 0.9 V, and the other samples hold 0.8751 V or more. The error amplifier's output has run to VSS there, and the push-pull stage cannot pull GATE_SLAVE low enough for the slave alone to carry 2 mA from 1.15 V (design notes, Economy range at full load). The light_load rows run 20 us from the operating point at RANGE=1 and typical over the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and over samples 1 to 152 (-20 C, no load, CL 0). VOUT ended within 5.8 mV of 0.9 V and its ripple was at most 0.47 mV, so no sample held a limit cycle. The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" for the same reason: two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
+The table comes from the whole `signoff run signoff/didcot_rail.toml -j 8` on commit 2c1a0ca, whose circuit is that of the light-load release (commit 93fc982: the push-pull stage's output mirrors and reference drawn for matching), with the core simulated from the netlist that signoff extracts from its layout (capacitance only) and the bias and the pass cell from their schematics. Signoff labels such a mixed run "schematic" in its tables. Every value that it shares with the light-load release's own run (`signoff run signoff/didcot_rail.toml -j 8` on commit 93fc982) and with the run that `.ci/run` made on a clean clone of commit 33f9f05 is equal to it. The six load_step rows at the ends of the input range that the corners do not run (`*_vin`: typical at 1.15 and 1.32 V, slow at 1.32 V, fast at 1.15 V, -20 and 85 C) came with the run on 33f9f05, and the two light_load rows at slow, -20 C are new. Its spec check passed 46 of 57 items in 5,623 s, and both planted faults were caught. The eleven failures are the handover and its mismatch row, the load step's undershoot over the mismatch samples and at slow, -20 C, 1.32 V (221.8 mV, load_step_undershoot_slow_vin), phase_margin_onset, the two range_change band rows, supply_dip_peak, vout_economy_mismatch and the two light_load rows at slow, -20 C, which signoff/pending lists. At 1.32 V the push-pull pull-down units copy more of the DOWN diode's current, so COMPARE rests lower at light load and the master starts about 200 ns later than at 1.15 V (design notes, Load step at the input range's ends). vout_economy_mismatch reads "not run" because signoff writes no values for a row with a point that printed no figure, but it was run and fails: at RANGE=0, 2 mA, slow, -20 C, sample 28 of the 30 settles at 0.8093 V, where output_voltage prints no level as its operating point is more than 36 mV from 0.9 V, and the other samples hold 0.8751 V or more. The error amplifier's output has run to VSS there, and the push-pull stage cannot pull GATE_SLAVE low enough for the slave alone to carry 2 mA from 1.15 V (design notes, Economy range at full load). The light_load rows run 20 us from the operating point at RANGE=1. At typical they run the 30 samples (-20 and 27 C, 0 and 0.25 mA, CL 0 and 100 pF) and samples 1 to 152 (-20 C, no load, CL 0), and there VOUT ended within 5.8 mV of 0.9 V with at most 0.47 mV of ripple, so no typical sample held a limit cycle. At slow, -20 C they run samples 1 to 125 with no load, CL 0 and 100 pF, and samples 86, 116 and 125 hold a limit cycle, at worst 98.99 mV peak to peak and 58.07 mV from 0.9 V (sample 116, CL 0). Their ATPS trip lies below the no-load current, so the master carries the light load with the slave nearly off (design notes, Light load at the slow corner). The model rows compare the behavioural model with the same extracted netlists at each corner's own temperature. Minimum and maximum are taken over every corner and the worst point is the one that sets the row. The typical column gives the worst at the typical process corner (1.2 V), and for the mismatch rows the worst sample. The table is printed by `tclsh scripts/characteristics.tcl --values build/signoff/didcot_rail/spec/values.csv --markdown`, and the datasheet's table of electrical characteristics is generated from the same run (`make characteristics`). phase_margin_onset reads "not run" for the same reason: two of its 48 points (fast, -20 C, 1.0 times the handover, 100 pF, and slow, 85 C, 1.0 times, CL 0) gave no figure, where the closed-loop fit did not decide, and signoff then wrote none of its values. Its lowest printed figure was 45.7 degrees (slow, 85 C, 1.5 times the handover, 100 pF).
 
 | Row | What | Limit | Minimum | Typical | Maximum | Unit | Worst point | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -136,6 +136,8 @@ The table comes from the whole `signoff run signoff/didcot_rail.toml` that `.ci/
 | `light_load_ripple` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, 0 and 0.25 mA, CL 0 and 100 pF, fixed-seed mismatch | at most 2 | 0.09100 | 0.4687 | 0.4687 | mV | typical, RANGE=1, 0 mA, CL 0, 27 C, sample 3 | extracted core, bias and pass cell from schematics | met |
 | `light_load_band_sample` (project) | Largest distance of VOUT from 0.9 V over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 36 | 0.2215 | 5.634 | 5.634 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 10 | extracted core, bias and pass cell from schematics | met |
 | `light_load_ripple_sample` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0, -20 C, fixed-seed mismatch up to sample 152 | at most 2 | 0.3284 | 0.4445 | 0.4445 | mV | typical, RANGE=1, 0 mA, CL 0, -20 C, sample 125 | extracted core, bias and pass cell from schematics | met |
+| `light_load_band_slow_sample` (project) | Largest distance of VOUT from 0.9 V over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0 and 100 pF, -20 C, fixed-seed mismatch up to sample 125 at the slow corner | at most 36 | 0.1465 |  | 58.07 | mV | slow, RANGE=1, 0 mA, CL 0, -20 C, sample 116 | extracted core, bias and pass cell from schematics | missed |
+| `light_load_ripple_slow_sample` (project) | Peak-to-peak VOUT over the last 5 us of 20 us after a 20 uA kick, RANGE=1, no load, CL 0 and 100 pF, -20 C, fixed-seed mismatch up to sample 125 at the slow corner | at most 2 | 0.2384 |  | 98.99 | mV | slow, RANGE=1, 0 mA, CL 0, -20 C, sample 116 | extracted core, bias and pass cell from schematics | missed |
 | `vout_economy_mismatch` (project) | VOUT untrimmed, RANGE=0, 2 mA, CL 0 and 100 pF, -20 C, fixed-seed mismatch at the slow corner | 0.864 to 0.936 |  |  |  | V |  | extracted core, bias and pass cell from schematics | not run |
 
 Every phase-margin figure is the worst of three readings of the same AC runs, and at the four worst points the damping of the least-damped closed-loop pair sets it:
@@ -192,6 +194,8 @@ The light-load release's `signoff run signoff/didcot_rail.toml -j 8` on commit 9
 | handover | 66 | 2.3 | 5 |
 | quiescent | 4 | 1.3 | 24 |
 | load_regulation | 6 | 0.3 | 4 |
+
+The two light_load rows at slow, -20 C add 250 light_load runs. The run on commit 2c1a0ca that the table of results comes from took 5,623 s for its spec check and 130 s for its two planted faults, 95 min 55 s of wall time and 753 CPU-minutes of user time (the shell's `time`), and six other short simulations ran beside it for about a minute.
 
 The project's own tests cover the measurements that the testbenches make (known answers, worst values in both orders, dead or garbled inputs, ringing windows and aborted sweeps), the loop-margin script and the damping fit (two pairs of damping 0.22 and 0.6 in both orders, one pair of 0.5, a growing pair and a growing real pole, a doublet beside a real pair, a transfer no order fits, and garbled inputs). One test, an inner probe whose open loop is itself unstable, is a listed miss for the probes alone: the net crossing count misreads such a loop. With that loop's own closed-loop transfer in the fitted column, the whole figure is negative, and a second test holds that case.
 
