@@ -1502,9 +1502,9 @@ A trip below the no-load current
      at 0.25 mA. This floor was also drawn and passed the core's DRC and
      LVS.
    - The same floor with a 0.625 uA reference, so its zero lies near 0.1 mA.
-     The samples settled with no load and at 0.05 mA, and the nominal load
-     step was unchanged, but at 0.25 mA five of their six points swung 36.6
-     to 92.5 mV.
+     The samples settled with no load, and at 0.05 mA all but sample 116
+     with 100 pF (9.7 mV peak to peak). The nominal load step was unchanged,
+     but at 0.25 mA five of their six points swung 36.6 to 92.5 mV.
    - A resistor of 20 or 50 kOhm from VIN to GATE_MASTER beside the keep
      current, so that the GATE_MASTER pole stays up while the master
      carries little. Sample 116 read -38 to +24 and -73 to -18 degrees from
